@@ -1,0 +1,25 @@
+wake-up from power-down at half full scale
+.include $ROOT/levels/integrators.sp
+.include $ROOT/levels/modulator.sp
+.include $ROOT/levels/fadc.sp
+.param tclk=7.8125n tref=0 trel={660*tclk} tclkon={652*tclk} testlevel=0
+.include $ROOT/benches/harness.sp
+
+vdd vdd 0 {vdd}
+xdut iinp iinn itest iref vref clk pd test bs vdd 0 fadc
+vitest itest 0 0
+
+* HALF FULL SCALE: 9.85 uA differential
+imixp mix iinp 4.925u
+imixn mix iinn -4.925u
+
+.control
+tran 0.2n 6.67u 5.05u
+set wr_singlescale
+set wr_vecnames
+let clk = v(clk)
+let pd = v(pd)
+let bs = v(bs)
+wrdata trace.txt clk pd bs
+.endc
+.end

@@ -1,0 +1,79 @@
+.subckt ota1 inp inn outp outn fbp fbn vcm ib pd pdb vdd vss
+
+* BIAS INPUT
+* The follower drives the gate line, so the bias comes up within the
+* 32-clock hold.
+XSB nbd pd ib vdd sg13_lv_pmos w=2u l=0.13u                 ; series switch, PMOS to pass the raised nbd
+XMB nbd nb vss vss sg13_lv_nmos w=2u l=4u m=2              ; reference, 5 uA, 2.5 uA a unit
+XMH vdd nbd nb vss sg13_lv_nmos w=4u l=2u                  ; follower onto the gate line, long for a low threshold
+XMHS nb nb vss vss sg13_lv_nmos w=2u l=4u                  ; keeps the follower on, 2.5 uA
+XPB nb pd vss vss sg13_lv_nmos w=0.5u l=0.5u               ; park
+XPBD nbd pd vss vss sg13_lv_nmos w=0.5u l=0.5u             ; park, keeps the follower off
+
+* INPUT STAGE
+* Every mirror uses the same 2u/4u unit, because the NMOS threshold moves with finger width.
+XMT tail nb vss vss sg13_lv_nmos w=2u l=4u m=8             ; tail, 20 uA, 0.2 V of Vds left at ss_cold
+XM1 xp inp tail vss sg13_lv_nmos w=10u l=2u ng=2 m=4       ; weak inversion, 0.3 V of Vgs at ss_cold
+XM2 xn inn tail vss sg13_lv_nmos w=10u l=2u ng=2 m=4
+XM9 d1p vcas xp vss sg13_lv_nmos w=10u l=1u ng=2 m=2       ; cascode, the pair alone has an Early voltage near 2 V
+XM10 d1n vcas xn vss sg13_lv_nmos w=10u l=1u ng=2 m=2
+XM3 d1p pb vdd vdd sg13_lv_pmos w=1u l=4u m=2              ; fixed half of the load, 5 uA, long for output resistance
+XM4 d1n pb vdd vdd sg13_lv_pmos w=1u l=4u m=2
+XM3C d1p da vdd vdd sg13_lv_pmos w=0.3u l=1.2u m=2         ; CMFB half, 5 uA, small gate keeps the da pole high
+XM4C d1n da vdd vdd sg13_lv_pmos w=0.3u l=1.2u m=2
+
+* OUTPUT STAGE
+XM5 outp d1p vdd vdd sg13_lv_pmos w=8u l=1u m=4            ; 35 uA, gm sets the second pole
+XM6 outn d1n vdd vdd sg13_lv_pmos w=8u l=1u m=4
+XM7 outp nb vss vss sg13_lv_nmos w=2u l=4u m=14            ; sink, 35 uA
+XM8 outn nb vss vss sg13_lv_nmos w=2u l=4u m=14
+
+* MILLER COMPENSATION
+XRZP d1p zp vss rppd w=1u l=7.7u                           ; 2 kOhm, moves the zero into the left half plane
+XRZN d1n zn vss rppd w=1u l=7.7u
+XCCP zp outp cap_cmim w=10u l=10u m=4                      ; 4 x 152 fF for 25 MHz of loop bandwidth
+XCCN zn outn cap_cmim w=10u l=10u m=4
+XCBP outp vss cparasitic c=12f                             ; bottom plates
+XCBN outn vss cparasitic c=12f
+
+* COMMON-MODE SENSE
+XRSP fbp scm vss rppd w=0.5u l=785.5u                      ; 400 kOhm, light against the 60 kOhm load
+XRSN fbn scm vss rppd w=0.5u l=785.5u
+XCSP fbp scm cap_cmim w=7u l=7u m=3                        ; feed-forward across the sense resistor
+XCSN fbn scm cap_cmim w=7u l=7u m=3
+XCSB scm vss cparasitic c=3f
+
+* COMMON-MODE AMPLIFIER
+XMCT ctail nb vss vss sg13_lv_nmos w=2u l=4u m=4           ; 10 uA
+XMCA da scm ctail vss sg13_lv_nmos w=5u l=1u ng=2 m=2
+XMCB db vcm ctail vss sg13_lv_nmos w=5u l=1u ng=2 m=2
+* The diode legs are switched at the supply side, so that a low da cannot open them.
+XSCA vsa pd vdd vdd sg13_lv_pmos w=2u l=0.13u
+XSCB vsb pd vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMDA da da vsa vdd sg13_lv_pmos w=0.3u l=1.2u m=2          ; 5 uA, 1:1 to the CMFB half of the load
+XMDB db db vsb vdd sg13_lv_pmos w=0.3u l=1.2u m=2
+
+* CASCODE BIAS
+XMPN pb nb vss vss sg13_lv_nmos w=2u l=4u                  ; 2.5 uA
+XSPB vsp pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMPB pb pb vsp vdd sg13_lv_pmos w=1u l=4u                  ; 2.5 uA a unit, as in the load
+XMPC vcas pb vsp vdd sg13_lv_pmos w=1u l=4u                ; 2.5 uA
+XMCD vcas vcas vss vss sg13_lv_nmos w=0.5u l=8u            ; low W/L, vcas 0.3 V above the pair drain
+
+* POWER-DOWN PARK
+XPCG da pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPDG db pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPDP d1p pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPDN d1n pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPVC vcas pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XPPB pb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XPON outp pd vcm vss sg13_lv_nmos w=1u l=0.13u
+XPOP outp pdb vcm vdd sg13_lv_pmos w=1u l=0.13u
+XPNN outn pd vcm vss sg13_lv_nmos w=1u l=0.13u
+XPNP outn pdb vcm vdd sg13_lv_pmos w=1u l=0.13u
+
+* WIRE LOAD
+XWP d1p vss cparasitic c=3f
+XWN d1n vss cparasitic c=3f
+XWC da vss cparasitic c=3f
+.ends ota1

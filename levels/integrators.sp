@@ -1,0 +1,87 @@
+* INT1
+* x1p - x1n = -(v2p - v2n)/(s Rin1 Ci1), with Rin1 = 100 kOhm and Ci1 = 0.4 pF
+.subckt int1 v2p v2n vgp vgn x1p x1n fbp fbn vcm ib hold holdb pd pdb vdd vss
+XOTA vgn vgp x1p x1n fbp fbn vcm ib pd pdb vdd vss otaint size=5    ; 52 uA, sinks 17.5 uA a side
+
+* input resistors
+XRIP1 v2p rip1 vss rppd w=0.5u l=48.96u                 ; 4 x 25 kOhm
+XRIP2 rip1 rip2 vss rppd w=0.5u l=48.96u
+XRIP3 rip2 rip3 vss rppd w=0.5u l=48.96u
+XRIP4 rip3 vgp vss rppd w=0.5u l=48.96u
+XRIN1 v2n rin1 vss rppd w=0.5u l=48.96u
+XRIN2 rin1 rin2 vss rppd w=0.5u l=48.96u
+XRIN3 rin2 rin3 vss rppd w=0.5u l=48.96u
+XRIN4 rin3 vgn vss rppd w=0.5u l=48.96u
+
+* integrating capacitors
+XCIP vgp fbp cap_cmim w=16.3u l=16.3u                   ; 0.40 pF
+XCIN vgn fbn cap_cmim w=16.3u l=16.3u
+XCBP fbp vss cparasitic c=8f
+XCBN fbn vss cparasitic c=8f
+
+* reset on hold
+* Hold is also high in power-down, so the virtual grounds are parked as well.
+XSNP vgp hold fbp vss sg13_lv_nmos w=2u l=0.13u                ; a few kOhm is ample for a 250 ns hold
+XSPP vgp holdb fbp vdd sg13_lv_pmos w=2u l=0.13u
+XSNN vgn hold fbn vss sg13_lv_nmos w=2u l=0.13u
+XSPN vgn holdb fbn vdd sg13_lv_pmos w=2u l=0.13u
+* Without this park the shorted integrator has a second operating point with input and
+* output near vss, where the input pair is off and the CMFB cannot pull the output up.
+XGNP vgp hold vcm vss sg13_lv_nmos w=2u l=0.13u
+XGPP vgp holdb vcm vdd sg13_lv_pmos w=2u l=0.13u
+XGNN vgn hold vcm vss sg13_lv_nmos w=2u l=0.13u
+XGPN vgn holdb vcm vdd sg13_lv_pmos w=2u l=0.13u
+
+* wire load
+XWVP vgp vss cparasitic c=5f
+XWVN vgn vss cparasitic c=5f
+XWFP fbp vss cparasitic c=5f
+XWFN fbn vss cparasitic c=5f
+.ends int1
+
+* INT2
+* x2p - x2n = -(1/(s R21 Cz))(x1p - x1n), with R21 = 150 kOhm and Cz = 0.6 pF
+.subckt int2 x1p x1n vgp vgn x2p x2n fbp fbn vcm65 ib hold holdb pd pdb vdd vss
+XOTA vgn vgp x2p x2n fbp fbn vcm65 ib pd pdb vdd vss otaint size=3 miller=1.4  ; 33 uA, more Miller for the lighter R21 load
+
+* input resistors
+* R21 is 150 kOhm. With the integrators' 40 MHz loops, 50 kOhm gave the
+* modulator too little phase margin and it limit-cycled.
+XRIP1 x1p rip1 vss rppd w=0.5u l=48.96u                 ; 6 x 25 kOhm
+XRIP2 rip1 rip2 vss rppd w=0.5u l=48.96u
+XRIP3 rip2 rip3 vss rppd w=0.5u l=48.96u
+XRIP4 rip3 rip4 vss rppd w=0.5u l=48.96u
+XRIP5 rip4 rip5 vss rppd w=0.5u l=48.96u
+XRIP6 rip5 vgp vss rppd w=0.5u l=48.96u
+XRIN1 x1n rin1 vss rppd w=0.5u l=48.96u
+XRIN2 rin1 rin2 vss rppd w=0.5u l=48.96u
+XRIN3 rin2 rin3 vss rppd w=0.5u l=48.96u
+XRIN4 rin3 rin4 vss rppd w=0.5u l=48.96u
+XRIN5 rin4 rin5 vss rppd w=0.5u l=48.96u
+XRIN6 rin5 vgn vss rppd w=0.5u l=48.96u
+
+* capacitors
+XCZP vgp fbp cap_cmim w=19.95u l=19.95u                  ; 0.60 pF
+XCZN vgn fbn cap_cmim w=19.95u l=19.95u
+XCBP fbp vss cparasitic c=12f
+XCBN fbn vss cparasitic c=12f
+
+* reset on hold
+* Hold is also high in power-down, so the virtual grounds are parked as well.
+XSNP vgp hold fbp vss sg13_lv_nmos w=2u l=0.13u                ; a few kOhm is ample for a 250 ns hold
+XSPP vgp holdb fbp vdd sg13_lv_pmos w=2u l=0.13u
+XSNN vgn hold fbn vss sg13_lv_nmos w=2u l=0.13u
+XSPN vgn holdb fbn vdd sg13_lv_pmos w=2u l=0.13u
+* Without this park the shorted integrator has a second operating point with input and
+* output near vss, where the input pair is off and the CMFB cannot pull the output up.
+XGNP vgp hold vcm65 vss sg13_lv_nmos w=2u l=0.13u
+XGPP vgp holdb vcm65 vdd sg13_lv_pmos w=2u l=0.13u
+XGNN vgn hold vcm65 vss sg13_lv_nmos w=2u l=0.13u
+XGPN vgn holdb vcm65 vdd sg13_lv_pmos w=2u l=0.13u
+
+* wire load
+XWVP vgp vss cparasitic c=5f
+XWVN vgn vss cparasitic c=5f
+XWFP fbp vss cparasitic c=5f
+XWFN fbn vss cparasitic c=5f
+.ends int2

@@ -1,0 +1,67 @@
+# kaufilteradc
+
+A current-mode filtering delta-sigma ADC on IHP SG13G2 for the I branch of a duty-cycled 2.4 GHz receiver. The mixer's output current is filtered and digitised in one loop: a current-driven biquad whose feedback resistor is an embedded second-order, 1-bit continuous-time modulator with a current DAC, so the loop itself rejects blockers. The output is a 128 MHz bitstream. The target is 58 dB SNDR in 1 MHz from one 1.08 to 1.32 V supply over -20 to 85 C, at 250 uA.
+
+The design is at its first cut: every analog block exists as transistors on the kit and the whole loop converts in ngspice. Nothing is drawn yet, and the model, the test logic and their checks are still to come (see signoff/pending).
+
+## Block diagram
+
+```
+ mixer (Norton, 20 kOhm a side to 0.5 V)        vref 1.0 V    iref 10 uA
+   |                                                |            |
+ [inswitch] input switches, itest injector, C1 park   [bias] cascode mirror tree, vcm, vcm65
+   |  c1p / c1n
+   +-- C1 20 pF to vss
+   +-- R1 10 kOhm --> [ota1] -- R2 155 kOhm || C2 1.1 pF --> V2       core = ota1 + R1 C1 R2 C2
+   |                                                          |
+   |      [int1] Rin1 100 kOhm, Ci1 0.4 pF  <-----------------+
+   |         ^ [moddac] Rdac1 100 kOhm
+   |      [int2] R21 150 kOhm, Cz 0.6 pF
+   |         ^ [moddac] Rdac2 200 kOhm
+   |      [comp] StrongARM, SR latch, retiming flop (falling edge)
+   |                 |
+   +<-- [odac] IFS 10 uA <-- bit, bitb <-- [clkgen] clock gate, 32-clock hold, drivers --> bs
+```
+
+The cells are in cells/ (one block a file), the modulator and the top level `fadc` in levels/, and the benches in benches/.
+
+## Results
+
+Every figure is from the schematic (transistors with estimated wire loads and bottom-plate loads), not from a layout or a model.
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | one supply for analog and logic |
+| iinp, iinn | in | current, CM 0.5 V | mixer output |
+| itest | in | 0 to 16.5 uA into the pin | test current, injected as +itest/2 and -itest/2 |
+| iref | in | 10 uA into the pin | reference current |
+| vref | in | 1.0 V, about 20 uA | reference voltage |
+| clk | in | 128 MHz CMOS, 50% duty | clock |
+| pd | in | CMOS, high = off | power-down |
+| test | in | CMOS | production test: input switches open, itest connected |
+| bs | out | CMOS | bitstream, changes just after the falling clk edge |
+
+vref and iref must be valid for at least 5 us before pd falls. The vcm divider is never switched off, so parked C1 charges to vcm while pd is still high (about 0.9 us time constant at the slow corner). In test mode the input switches are open and this is the only path that sets C1's common mode.
+
+A positive differential input current (iinp above iinn) raises the density of bs above one half. Full scale is 19.7 uA differential in normal mode and 16.5 uA in test mode.
+
+## Test mode
+
+With `test` high the input switches open and the itest injector drives +itest/2 into c1p and -itest/2 out of c1n. The loop then has no source resistance, its full scale is 16.5 uA and tester currents of 25% and 75% of it ideally give densities of 0.625 and 0.875. The test logic that counts ones over 128 clocks against the window pins is not built yet. When it is, both flops of its `test` synchroniser must be reset asynchronously by pd, so that every power-down clears the logic and an old pass cannot survive a pd pulse with `test` held high.
+
+## Building and testing
+
+The project needs `signoff`, the sign-off tool installed on this machine, with ngspice 45 and the SG13G2 kit under PDK_ROOT. `signoff run` prints the verdict on its last line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make` | runs the loop at typical (bench convert) and prints its densities |
+| `make test` | runs the Python tests and `signoff run signoff/adc.toml` |
+| `make bench BENCH=comp CORNER=ss_cold` | one bench at one corner while designing |
+| `bash .ci/run` | installs what CI needs and runs `make test` |
+
+The density of the bitstream is taken by tools/density.py from the retimed bit at each rising clock edge after pd falls.
