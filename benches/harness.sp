@@ -5,9 +5,12 @@
 vbench vddb 0 {vdd}
 
 * CLOCK: 128 MHz from tclkon, low at every multiple of tclk after it
-vclk0 clk0 0 pulse(0 {vdd} {tclkon+tclk/2} 60p 60p {tclk/2-60p} {tclk})
-xclkdrv1 clk1 clk0 vddb 0 sg13g2_buf_2
-xclkdrv2 clk clk1 vddb 0 sg13g2_buf_4
+* The source has 100 ps edges and 1 kOhm in series. With 60 ps edges straight
+* into a buffer, runs at ff_hot stopped with a timestep too small inside it.
+vclk0 clks 0 pulse(0 {vdd} {tclkon+tclk/2} 100p 100p {tclk/2-100p} {tclk})
+rclk0 clks clk0 1k
+xclkdrv1 clk1 clk0 vddb 0 sg13g2_inv_1
+xclkdrv2 clk clk1 vddb 0 sg13g2_inv_4
 
 * POWER-DOWN AND TEST PINS
 vpd0 pd0 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)

@@ -11,10 +11,10 @@ vitest itest 0 0
 imixp mix iinp 0
 imixn mix iinn 0
 
-* AVERAGE OVER CLOCKS 65 TO 192 AFTER RELEASE
+* AVERAGE OVER CLOCKS 49 TO 112 AFTER RELEASE
 .control
-tran 0.2n 6.66u 5.6u
-meas tran iavg avg i(vdd) from=5.65625u to=6.65625u
+tran 0.2n 6.04u 5.5u
+meas tran iavg avg i(vdd) from=5.53125u to=6.03125u
 let idd = -iavg*1e6
 echo "idd_ua = $&idd"
 .endc
