@@ -30,7 +30,7 @@ Findings of the first review
        moddac and bs. The loop is designed for the fixed delay of about
        0.55 Ts, with Rz in series with int2's capacitor as the direct path.
      - bench ``comp``, figure ``edge_spread_ps`` (1 mV against 300 mV input)
-     - RESULT_1
+     - Met at every corner: 0.05 ps at tt, 0.1 ps at ss_cold, 0.05 ps at ff_hot (row ``comp_edge_spread``, limit 5 ps).
    * - 2
      - With 50 kOhm legs, int1 had to carry up to 17.5 uA a side from a
        class-A output stage.
@@ -39,21 +39,21 @@ Findings of the first review
        50 uA and int2 at about 30 uA.
      - bench ``int1``, figures ``vg_excursion_mv``, ``iout_peak_ua`` and
        ``iout_headroom_ua`` at x = 0.75
-     - RESULT_2
+     - Met: 8.6 uA or more of headroom at every corner (row ``int1_headroom``). The peak demand is 8.2 uA a side at tt. The virtual ground still moves by 130 to 238 mV differential, because the integrator OTA closes its loop at about 45 MHz rather than the planned 100 MHz.
    * - 3
      - A short-channel NMOS pair at 0.5 V input common mode is nearly off at
        ss and -20 C, so the comparator misses its timing.
      - medium
      - Int2's output common mode is 0.65 V from the vcm65 tap.
      - bench ``comp``, figure ``delay_1mv_ps`` (below about 3.5 ns)
-     - RESULT_3
+     - Met: 570 ps at tt, 1238 ps at ss_cold and 379 ps at ff_hot (row ``comp_delay``, limit 3500 ps).
    * - 4
      - A minimum-length gate in series with the 20 kOhm source reaches tens
        of kOhm at ss_cold. Each kOhm costs 2% of the DC gain.
      - medium
      - Input switches of 300 Ohm or less at every corner.
      - bench ``inswitch``, figure ``ron_ohm`` at tt, ss_cold and ff_hot
-     - RESULT_4
+     - Met: 71 Ohm at tt, 173 Ohm at ss_cold and 54 Ohm at ff_hot (row ``inswitch_ron``). The switch adds 155 to 181 fF to each C1 node.
    * - 5
      - A wide rppd leg delays the DAC current by RC/6, and the kit's model
        lumps that capacitance at the terminals.
@@ -61,7 +61,7 @@ Findings of the first review
      - Legs 0.5 um wide, netlisted in four or more segments. The delay is
        part of the fixed loop delay.
      - bench ``comp``, figure ``clk_to_leg_ps`` through a segmented leg
-     - RESULT_5
+     - Clock pin to leg current: 704 ps for Rdac1 and 1507 ps for Rdac2 at tt, 998 ps and 1881 ps at ss_cold. The Rdac2 legs are longer than the plan assumed, and the direct path was sized for these delays (see doc/notes).
    * - 6
      - Parked OTA outputs with floating second-stage gates let the driver
        source hundreds of uA at ff_hot. Shorted diode lines leaked 1.5 uA.
@@ -69,7 +69,7 @@ Findings of the first review
      - Every gate parked at its off rail. Bias legs opened by series
        switches.
      - bench ``pdcells`` (each cell alone at ff_hot) and row ``pd_current``
-     - RESULT_6
+     - Met: the cells draw 719 nA together at ff_hot, the largest being clkgen (221 nA), int1's OTA (160 nA) and ota1 (126 nA). Row ``pd_current`` on the whole circuit reads 0.71 uA.
    * - 7
      - Released all at once, the loop rails V2 while the bias settles, and
        the wake-up window reads 51 of 64 ones instead of 48.
@@ -77,7 +77,7 @@ Findings of the first review
      - A 32-clock hold after pd falls keeps C1 parked, the integrators
        shorted, the comparator reset and odac away from C1.
      - rows ``wakeup`` and ``wakeup_mismatch``
-     - RESULT_7
+     - Met at every corner: 0.016 at tt and ss_cold, 0.031 at ff_hot, and 0 to 0.016 in four of the five mismatch samples. Sample 5 stopped with a timestep too small in the bench clock source and stands in signoff/pending.
    * - 8
      - A plain clock gate passes a runt pulse, and a late ``test`` lands in
        the flops' recovery window.
@@ -87,7 +87,7 @@ Findings of the first review
        synchronised by two flops.
      - row ``pd_current`` with the bench clock running. The test synchroniser
        and its logic bench are not built yet and stand in signoff/pending.
-     - RESULT_8
+     - Row ``pd_current`` is met with the bench clock running (0.71 uA at ff_hot). The hold counter and the gated comparator clock are in clkgen. The test synchroniser is not built yet.
    * - 9
      - Budget lines for the clock, drivers, odac and the test logic were too
        low.
@@ -127,7 +127,7 @@ Cases of the second reading
        ``test`` held high.
      - not built yet: the test logic, its bench and the co-simulation stand in
        signoff/pending with this rule
-     - RESULT_11
+     - Not built yet. The rule is written in the README's test-mode section and in the pending row of the test logic.
    * - 12
      - If vref and iref return together with pd, parked C1 starts at 0 V and
        charges through the vcm divider, so in test mode OTA1's input common
@@ -136,6 +136,6 @@ Cases of the second reading
      - The divider is never switched off, so C1 follows vcm while pd is high.
        The port table states that vref and iref must be valid for a lead time
        before pd falls.
-     - the loop benches start with the references off and raise them
-       LEAD before pd falls
+     - the loop benches start with the references off and raise them about
+       5 us before pd falls, test mode (bench ``supply_test``) included
      - RESULT_12

@@ -27,9 +27,38 @@ The cells are in cells/ (one block a file), the modulator and the top level `fad
 
 ## Results
 
-Every figure is from the schematic (transistors with estimated wire loads and bottom-plate loads), not from a layout or a model.
+Every figure below is from the schematic (transistors with estimated wire loads and bottom-plate loads), not from a layout or a model. All of them come from one run of `.ci/run` in a clean clone of the commit that added the bench clock's series resistor, on this machine. Rows marked open stand in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| wakeup, density error at clocks 129 to 192 | at most 0.05 | 0.016 | 0.016 | 0.031 | met |
+| wakeup_mismatch, five samples at tt | at most 0.05 | 0 to 0.016 in samples 1 to 4, sample 5 stopped by the simulator | | | open |
+| convert, worst density error at -50%, 0 and +50% | at most 0.05 | CVT | CVS | CVF | CVSTATE |
+| blocker, density error at -50% under 8 MHz at twice full scale | at most 0.05 | BLK | | | BLKSTATE |
+| ota1_pm_dm | at least 55 deg | 74.2 | 70.8 | 81.5 | met on the schematic, extraction open |
+| ota1_pm_cm | at least 45 deg | 70.4 | 71.6 | 69.6 | met on the schematic, extraction open |
+| int_pm_dm, worse of int1 and int2 | at least 55 deg | 68.7 | 73.4 | 64.2 | met |
+| int_pm_cm, worse of int1 and int2 | at least 45 deg | 68.1 | 72.7 | 63.0 | met |
+| supply_current, clocks 49 to 112 | at most 500 uA | 252 | | | met |
+| pd_current, references off, clock running | at most 2 uA | | | 0.74 | met |
+| stf_3m3, sndr, model_agreement, droop, sndr_64 | | | | | open, the model is not built |
+| logic rows and cosim | | | | | open, the test logic is not built |
+
+Rows of the design review, from the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| comp_delay, 1 mV input | at most 3500 ps | 570 | 1238 | 379 |
+| comp_edge_spread, 1 mV against 300 mV | at most 5 ps | 0.05 | 0.1 | 0.05 |
+| clock pin to Rdac1 and Rdac2 leg current (bench comp) | | 704, 1507 ps | 998, 1881 ps | 547, 1276 ps |
+| int1_headroom at x = 0.75 | at least 0 uA | 9.3 | 8.6 | 11.7 |
+| int1 virtual-ground excursion (bench int1) | | 160 mV | 130 mV | 238 mV |
+| inswitch_ron at 0.5 V | at most 300 Ohm | 71 | 173 | 54 |
+| pd_cells, sum of the cells alone | at most 2000 nA | | | 719 |
+| supply_test_current, test mode at 75% | at most 500 uA | STI | | |
+| test_density, test mode at 75% (ideal 0.875) | at most 0.05 | STD | | |
+
+The test-mode supply current does not include the test logic, which is not built yet and is expected to add about 80 uA.
 
 ## Ports
 
