@@ -95,14 +95,14 @@ Findings of the first review
      - Lines revised to 250 uA active and about 330 uA in test mode.
      - row ``supply_current`` and bench ``supply_test`` (test mode, 75%
        tester current)
-     - RESULT_9
+     - Met: 252 uA at tt (row ``supply_current``) and 206 uA in test mode at 75% tester current (row ``supply_test_current``), the test logic not included because it is not built. In that test-mode run the loop sat at density 1 after about 70 clocks (row ``test_density``, open).
    * - 10
      - Read as 5% of the input full scale, the wake-up limit allowed only
        1.6 counts of 64.
      - medium
      - The density's full scale is 1, so the limit is 0.05 in density.
      - rows ``wakeup``, ``convert`` and ``blocker`` print density errors
-     - RESULT_10
+     - The rows print density errors. Wake-up reads 0.016 to 0.031, blocker 0 at tt. Convert reads 0.016 at tt and 0.031 at ss_cold. Its run at ff_hot stopped in the simulator and stands in signoff/pending.
 
 Cases of the second reading
 ---------------------------
@@ -138,4 +138,4 @@ Cases of the second reading
        before pd falls.
      - the loop benches start with the references off and raise them about
        5 us before pd falls, test mode (bench ``supply_test``) included
-     - RESULT_12
+     - Fixed. The loop benches run with this lead, and wake-up is met at every corner. The co-simulation is not built yet.

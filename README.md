@@ -33,8 +33,8 @@ Every figure below is from the schematic (transistors with estimated wire loads 
 |---|---|---|---|---|---|
 | wakeup, density error at clocks 129 to 192 | at most 0.05 | 0.016 | 0.016 | 0.031 | met |
 | wakeup_mismatch, five samples at tt | at most 0.05 | 0 to 0.016 in samples 1 to 4, sample 5 stopped by the simulator | | | open |
-| convert, worst density error at -50%, 0 and +50% | at most 0.05 | CVT | CVS | CVF | CVSTATE |
-| blocker, density error at -50% under 8 MHz at twice full scale | at most 0.05 | BLK | | | BLKSTATE |
+| convert, worst density error at -50%, 0 and +50% | at most 0.05 | 0.016 | 0.031 | no figure, the simulator stopped | open |
+| blocker, density error at -50% under 8 MHz at twice full scale | at most 0.05 | 0 | | | met |
 | ota1_pm_dm | at least 55 deg | 74.2 | 70.8 | 81.5 | met on the schematic, extraction open |
 | ota1_pm_cm | at least 45 deg | 70.4 | 71.6 | 69.6 | met on the schematic, extraction open |
 | int_pm_dm, worse of int1 and int2 | at least 55 deg | 68.7 | 73.4 | 64.2 | met |
@@ -55,8 +55,8 @@ Rows of the design review, from the same run:
 | int1 virtual-ground excursion (bench int1) | | 160 mV | 130 mV | 238 mV |
 | inswitch_ron at 0.5 V | at most 300 Ohm | 71 | 173 | 54 |
 | pd_cells, sum of the cells alone | at most 2000 nA | | | 719 |
-| supply_test_current, test mode at 75% | at most 500 uA | STI | | |
-| test_density, test mode at 75% (ideal 0.875) | at most 0.05 | STD | | |
+| supply_test_current, test mode at 75% | at most 500 uA | 206 | | |
+| test_density, test mode at 75% (ideal 0.875) | at most 0.05 | 0.125, open | | |
 
 The test-mode supply current does not include the test logic, which is not built yet and is expected to add about 80 uA.
 
