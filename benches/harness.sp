@@ -5,8 +5,8 @@
 vbench vddb 0 {vdd}
 
 * CLOCK: 128 MHz from tclkon, low at every multiple of tclk after it
-* The source has 100 ps edges and 1 kOhm in series. With 60 ps edges straight
-* into a buffer, runs at ff_hot stopped with a timestep too small inside it.
+* The source has 100 ps edges and 1 kOhm in series. Some runs still stop with a
+* timestep too small at this source (see doc/notes on the bench clock).
 vclk0 clks 0 pulse(0 {vdd} {tclkon+tclk/2} 100p 100p {tclk/2-100p} {tclk})
 rclk0 clks clk0 1k
 xclkdrv1 clk1 clk0 vddb 0 sg13g2_inv_1

@@ -6,8 +6,9 @@ They worked concrete cases through it by hand and reported only faults they
 could show. A second reading of the plan added two cases on power-down and
 test mode. Each finding below carries the failing case, its severity, the fix,
 the bench or run that covers it in this project, and what that run prints now.
-Figures are from the schematic (transistor level, estimated wire loads) and
-name the run that made them.
+Figures are from the schematic (transistor level, estimated wire loads), all
+from the run of ``.ci/run`` in a clean clone that the README's results table
+names.
 
 Findings of the first review
 ----------------------------
@@ -30,7 +31,7 @@ Findings of the first review
        moddac and bs. The loop is designed for the fixed delay of about
        0.55 Ts, with Rz in series with int2's capacitor as the direct path.
      - bench ``comp``, figure ``edge_spread_ps`` (1 mV against 300 mV input)
-     - Met at every corner: 0.05 ps at tt, 0.1 ps at ss_cold, 0.05 ps at ff_hot (row ``comp_edge_spread``, limit 5 ps).
+     - Met at every corner: 0.05 ps at tt, 0.1 ps at ss_cold, 0.05 ps at ff_hot (row ``comp_edge_spread``, limit 5 ps). The direct path was moved from int2's feedback to a passive sum at the comparator input (see doc/notes).
    * - 2
      - With 50 kOhm legs, int1 had to carry up to 17.5 uA a side from a
        class-A output stage.
@@ -69,7 +70,7 @@ Findings of the first review
      - Every gate parked at its off rail. Bias legs opened by series
        switches.
      - bench ``pdcells`` (each cell alone at ff_hot) and row ``pd_current``
-     - Met: the cells draw 719 nA together at ff_hot, the largest being clkgen (221 nA), int1's OTA (160 nA) and ota1 (126 nA). Row ``pd_current`` on the whole circuit reads 0.71 uA.
+     - Met: the cells draw 719 nA together at ff_hot, the largest being clkgen (221 nA), int1's OTA (160 nA) and ota1 (126 nA). Row ``pd_current`` on the whole circuit reads 0.74 uA.
    * - 7
      - Released all at once, the loop rails V2 while the bias settles, and
        the wake-up window reads 51 of 64 ones instead of 48.
@@ -87,7 +88,7 @@ Findings of the first review
        synchronised by two flops.
      - row ``pd_current`` with the bench clock running. The test synchroniser
        and its logic bench are not built yet and stand in signoff/pending.
-     - Row ``pd_current`` is met with the bench clock running (0.71 uA at ff_hot). The hold counter and the gated comparator clock are in clkgen. The test synchroniser is not built yet.
+     - Row ``pd_current`` is met with the bench clock running (0.74 uA at ff_hot). The hold counter and the gated comparator clock are in clkgen. The test synchroniser is not built yet.
    * - 9
      - Budget lines for the clock, drivers, odac and the test logic were too
        low.
