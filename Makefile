@@ -1,4 +1,4 @@
-PYTHON ?= python3
+PYTHON ?= build/venv/bin/python
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 
@@ -14,10 +14,15 @@ loop:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# PYTHON ENVIRONMENT
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/python -m pip install --quiet --disable-pip-version-check pytest
+
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -20,35 +20,9 @@ vana vdda 0 {vdd}
 vbench vddb 0 {vdd}
 
 * CLOCK AND POWER-DOWN
-vclk0 clk0 0 pwl(
-+ 0 0 151n 0 151.06n {vdd} 152n {vdd} 152.06n 0 153n 0 153.06n {vdd}
-+ 154n {vdd} 154.06n 0 155n 0 155.06n {vdd} 156n {vdd} 156.06n 0 157n 0
-+ 157.06n {vdd} 158n {vdd} 158.06n 0 159n 0 159.06n {vdd} 160n {vdd}
-+ 160.06n 0 161n 0 161.06n {vdd} 162n {vdd} 162.06n 0 163n 0 163.06n {vdd}
-+ 164n {vdd} 164.06n 0 165n 0 165.06n {vdd} 166n {vdd} 166.06n 0 167n 0
-+ 167.06n {vdd} 168n {vdd} 168.06n 0 169n 0 169.06n {vdd} 170n {vdd}
-+ 170.06n 0 171n 0 171.06n {vdd} 172n {vdd} 172.06n 0 173n 0 173.06n {vdd}
-+ 174n {vdd} 174.06n 0 175n 0 175.06n {vdd} 176n {vdd} 176.06n 0 177n 0
-+ 177.06n {vdd} 178n {vdd} 178.06n 0 179n 0 179.06n {vdd} 180n {vdd}
-+ 180.06n 0 181n 0 181.06n {vdd} 182n {vdd} 182.06n 0 183n 0 183.06n {vdd}
-+ 184n {vdd} 184.06n 0 185n 0 185.06n {vdd} 186n {vdd} 186.06n 0 187n 0
-+ 187.06n {vdd} 188n {vdd} 188.06n 0 189n 0 189.06n {vdd} 190n {vdd}
-+ 190.06n 0 191n 0 191.06n {vdd} 192n {vdd} 192.06n 0 193n 0 193.06n {vdd}
-+ 194n {vdd} 194.06n 0 195n 0 195.06n {vdd} 196n {vdd} 196.06n 0 197n 0
-+ 197.06n {vdd} 198n {vdd} 198.06n 0 199n 0 199.06n {vdd} 200n {vdd}
-+ 200.06n 0 201n 0 201.06n {vdd} 202n {vdd} 202.06n 0 203n 0 203.06n {vdd}
-+ 204n {vdd} 204.06n 0 205n 0 205.06n {vdd} 206n {vdd} 206.06n 0 209.90625n 0
-+ 209.96625n {vdd} 213.8125n {vdd} 213.8725n 0 217.71875n 0 217.77875n {vdd}
-+ 221.625n {vdd} 221.685n 0 225.53125n 0 225.59125n {vdd} 229.4375n {vdd}
-+ 229.4975n 0 233.34375n 0 233.40375n {vdd} 237.25n {vdd} 237.31n 0
-+ 241.15625n 0 241.21625n {vdd} 245.0625n {vdd} 245.1225n 0 248.96875n 0
-+ 249.02875n {vdd} 252.875n {vdd} 252.935n 0 256.78125n 0 256.84125n {vdd}
-+ 260.6875n {vdd} 260.7475n 0 264.59375n 0 264.65375n {vdd} 268.5n {vdd}
-+ 268.56n 0 272.40625n 0 272.46625n {vdd} 276.3125n {vdd} 276.3725n 0
-+ 280.21875n 0 280.27875n {vdd} 284.125n {vdd} 284.185n 0 288.03125n 0
-+ 288.09125n {vdd} 291.9375n {vdd} 291.9975n 0 295.84375n 0 295.90375n {vdd}
-+ 299.75n {vdd} 299.81n 0 303.65625n 0 303.71625n {vdd} 307.5625n {vdd}
-+ 307.6225n 0)
+* 28 short cycles of 2 ns through the hold, then 128 MHz
+vclkh clkh 0 pulse(0 {vdd} 151n 60p 60p 0.94n 2n 28)
+vclk0 clk0 clkh pulse(0 {vdd} 209.90625n 60p 60p 3.84625n 7.8125n)
 xclkdrv1 clk1 clk0 vddb 0 sg13g2_buf_2
 xclkdrv2 clk clk1 vddb 0 sg13g2_buf_4
 vpd0 pd0 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0)
@@ -61,17 +35,11 @@ vcm65 cm 0 0.65
 vsp inps cm pwl(
 + 0 0 207n 0 207.1n 0.0005 214.8125n 0.0005 214.9125n -0.0005
 + 222.625n -0.0005 222.725n 0.15 230.4375n 0.15 230.5375n -0.15 238.25n -0.15
-+ 238.35n 0.0005 246.0625n 0.0005 246.1625n -0.0005 253.875n -0.0005
-+ 253.975n 0.15 261.6875n 0.15 261.7875n -0.15 269.5n -0.15 269.6n 0.0005
-+ 277.3125n 0.0005 277.4125n -0.0005 285.125n -0.0005 285.225n 0.15
-+ 292.9375n 0.15 293.0375n -0.15 300.75n -0.15 300.85n 0.0005)
++ 238.35n 0.0005 r=207.1n)
 vsn cm inns pwl(
 + 0 0 207n 0 207.1n 0.0005 214.8125n 0.0005 214.9125n -0.0005
 + 222.625n -0.0005 222.725n 0.15 230.4375n 0.15 230.5375n -0.15 238.25n -0.15
-+ 238.35n 0.0005 246.0625n 0.0005 246.1625n -0.0005 253.875n -0.0005
-+ 253.975n 0.15 261.6875n 0.15 261.7875n -0.15 269.5n -0.15 269.6n 0.0005
-+ 277.3125n 0.0005 277.4125n -0.0005 285.125n -0.0005 285.225n 0.15
-+ 292.9375n 0.15 293.0375n -0.15 300.75n -0.15 300.85n 0.0005)
++ 238.35n 0.0005 r=207.1n)
 rinp inps inp 2k
 rinn inns inn 2k
 cinp inp 0 50f
