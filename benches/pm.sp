@@ -39,9 +39,20 @@ XINT2 x1p x1n vg2p vg2n x2p x2n x2p x2n vcm65 ibi2 hold holdb pd pdb vdd vss int
 CCMPP x2p 0 20f
 CCMPN x2n 0 20f
 
+* The rppd models' near-zero currents need more than 100 iterations in gmin
+* stepping. With the default the operating point fell back to a transient one.
+.option itl1=1000
+
 .control
 set num_threads=1
-save op on fbp fbn vprp#branch vprn#branch
+save op on fbp fbn vcm vprp#branch vprn#branch
+
+* OUTPUT COMMON MODE
+op
+let cmout = (v(op) + v(on)) / 2
+let cmerr = 1000 * abs(cmout - v(vcm))
+echo "out_cm_v = $&cmout"
+echo "out_cm_error_mv = $&cmerr"
 
 * differential: voltage, then current injection
 alter @vprp[acmag] = 0.5

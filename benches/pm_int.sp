@@ -43,9 +43,24 @@ IP2N 0 b2n dc 0 ac 0
 CCMPP b2p 0 20f
 CCMPN b2n 0 20f
 
+* The rppd models' near-zero currents need more than 100 iterations in gmin
+* stepping. With the default the operating point fell back to a transient one.
+.option itl1=1000
+
 .control
 set num_threads=1
-save a1p a1n b1p b1n a2p a2n b2p b2n vp1p#branch vp1n#branch vp2p#branch vp2n#branch
+save a1p a1n b1p b1n a2p a2n b2p b2n vcm vcm65 vp1p#branch vp1n#branch vp2p#branch vp2n#branch
+
+* OUTPUT COMMON MODES
+op
+let cm1 = (v(a1p) + v(a1n)) / 2
+let cm2 = (v(a2p) + v(a2n)) / 2
+let err1 = 1000 * abs(cm1 - v(vcm))
+let err2 = 1000 * abs(cm2 - v(vcm65))
+echo "int1_cm_v = $&cm1"
+echo "int2_cm_v = $&cm2"
+echo "int1_cm_error_mv = $&err1"
+echo "int2_cm_error_mv = $&err2"
 
 * int1: differential voltage and current, common-mode voltage and current
 alter @vp1p[acmag] = 0.5
