@@ -2,7 +2,7 @@ PYTHON ?= build/venv/bin/python
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 
-.PHONY: all loop test pytest signoff bench corners clean
+.PHONY: all loop test pytest signoff bench sndr-transistor clean
 
 all: loop
 
@@ -14,10 +14,14 @@ loop:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# LOOP SPECTRUM ON TRANSISTORS, OUTSIDE CI
+sndr-transistor: $(PYTHON)
+	signoff sim sweeps/long.toml sndr --corner $(CORNER) --out build/sndr-$(CORNER)
+
 # PYTHON ENVIRONMENT
 build/venv/bin/python:
 	python3 -m venv build/venv
-	build/venv/bin/python -m pip install --quiet --disable-pip-version-check pytest
+	build/venv/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
