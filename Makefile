@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/adc.toml
 CORNER ?= tt
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all loop test pytest signoff bench corners clean
+.PHONY: all loop test pytest signoff bench corners layout clean
 
 all: loop
 
@@ -14,14 +16,25 @@ loop:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# DRAWN CORE
+# Magic writes rppd without EXTBlock, so the script adds it to the GDS.
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.tcl layout/extblock.py
+	mkdir -p build/gds
+	rm -f $@
+	CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	$(PYTHON_EXE) layout/extblock.py $@
+
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 clean:
 	rm -rf build
