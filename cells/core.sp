@@ -27,12 +27,4 @@ XC2P vgp fbp cap_cmim w=27u l=27u                           ; 1.10 pF, bottom pl
 XC2N vgn fbn cap_cmim w=27u l=27u
 XC2BP fbp vss cparasitic c=22f
 XC2BN fbn vss cparasitic c=22f
-
-* WIRE LOAD
-XWVP vgp vss cparasitic c=5f
-XWVN vgn vss cparasitic c=5f
-XWCP c1p vss cparasitic c=10f
-XWCN c1n vss cparasitic c=10f
-XWFP fbp vss cparasitic c=10f
-XWFN fbn vss cparasitic c=10f
 .ends core

@@ -71,9 +71,4 @@ XPON outp pd vcm vss sg13_lv_nmos w=1u l=0.13u
 XPOP outp pdb vcm vdd sg13_lv_pmos w=1u l=0.13u
 XPNN outn pd vcm vss sg13_lv_nmos w=1u l=0.13u
 XPNP outn pdb vcm vdd sg13_lv_pmos w=1u l=0.13u
-
-* WIRE LOAD
-XWP d1p vss cparasitic c=3f
-XWN d1n vss cparasitic c=3f
-XWC da vss cparasitic c=3f
 .ends ota1
