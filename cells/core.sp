@@ -23,8 +23,7 @@ XR2N3 r2n2 r2n3 vss rppd w=1u l=150.55u
 XR2N4 r2n3 vgn vss rppd w=1u l=150.55u
 
 * C2
+* Plate and wire loads come from the extracted layout, so none are written here.
 XC2P vgp fbp cap_cmim w=27u l=27u                           ; 1.10 pF, bottom plate on the output side
 XC2N vgn fbn cap_cmim w=27u l=27u
-XC2BP fbp vss cparasitic c=22f
-XC2BN fbn vss cparasitic c=22f
 .ends core

@@ -29,19 +29,17 @@ XM7 outp nb vss vss sg13_lv_nmos w=2u l=4u m=14            ; sink, 35 uA
 XM8 outn nb vss vss sg13_lv_nmos w=2u l=4u m=14
 
 * MILLER COMPENSATION
+* ota1 is drawn in the core, whose extraction gives the plate and wire loads.
 XRZP d1p zp vss rppd w=1u l=7.7u                           ; 2 kOhm, moves the zero into the left half plane
 XRZN d1n zn vss rppd w=1u l=7.7u
 XCCP zp outp cap_cmim w=10u l=10u m=4                      ; 4 x 152 fF for 25 MHz of loop bandwidth
 XCCN zn outn cap_cmim w=10u l=10u m=4
-XCBP outp vss cparasitic c=12f                             ; bottom plates
-XCBN outn vss cparasitic c=12f
 
 * COMMON-MODE SENSE
 XRSP fbp scm vss rppd w=0.5u l=785.5u                      ; 400 kOhm, light against the 60 kOhm load
 XRSN fbn scm vss rppd w=0.5u l=785.5u
 XCSP fbp scm cap_cmim w=7u l=7u m=3                        ; feed-forward across the sense resistor
 XCSN fbn scm cap_cmim w=7u l=7u m=3
-XCSB scm vss cparasitic c=3f
 
 * COMMON-MODE AMPLIFIER
 XMCT ctail nb vss vss sg13_lv_nmos w=2u l=4u m=4           ; 10 uA
