@@ -14,7 +14,6 @@ set row_gap 1.5
 set unit_gap 0.6
 set trunk_pitch 1.0
 
-set pins {}
 set rows {}
 
 # DEVICE UNITS
@@ -22,12 +21,6 @@ proc mos {type w l d g s} { return [list mos $type $w $l $d $g $s] }
 proc res {w l top bottom} { return [list res $w $l $top $bottom] }
 proc cap {size top bottom} { return [list cap $size $top $bottom] }
 proc tap {net} { return [list tap $net] }
-
-proc repeat {count item} {
-    set result {}
-    for {set i 0} {$i < $count} {incr i} { lappend result $item }
-    return $result
-}
 
 # Two units A and B in ABBA order, so both share one centroid.
 proc abba {pairs a b} {
@@ -58,11 +51,6 @@ proc item_reach {item} {
         cap { return [expr {[lindex $item 1] / 2.0 + 0.6}] }
         tap { return 0.8 }
     }
-}
-
-proc add_pin {net x y dir layer} {
-    global pins
-    lappend pins [list $net $x $y $dir $layer]
 }
 
 # A pin's position is known before the row's height, so pins are
@@ -158,7 +146,8 @@ proc draw_item {item x y well} {
 # ROWS
 # Each row is placed left to right. Its pins go up into the channel above
 # it or down into the channel below, and every net that is met in more
-# than one channel is joined by its own trunk on the right.
+# than one channel is joined by its own trunk.
+#
 # Transistor rows get a tap at each end. Taps inside a row are placed by
 # hand, so that every device stays well inside the 20 um latch-up distance.
 proc row {kind items} {
@@ -175,11 +164,15 @@ set pbunit_d [mos pmos 1 4 vdd vdd vdd]
 set vss_tap [tap vss]
 set vdd_tap [tap vdd]
 
-# C1, two rows in a checkerboard, bottom plates on vss
-row cap [alternate 2 [cap 57.74 c1n vss] [cap 57.74 c1p vss]]
-row cap [alternate 2 [cap 57.74 c1p vss] [cap 57.74 c1n vss]]
+# C1, four rows in a checkerboard, bottom plates on vss
+set c1p_unit [cap 57.74 c1p vss]
+set c1n_unit [cap 57.74 c1n vss]
+row cap [list $c1n_unit $c1p_unit]
+row cap [list $c1p_unit $c1n_unit]
+row cap [list $c1n_unit $c1p_unit]
+row cap [list $c1p_unit $c1n_unit]
 
-# R2 and the sense resistors, segments interleaved between dummy ends
+# R2, R1 and the sense resistors, segments interleaved between dummy ends
 # The 785.5 um sense resistors are drawn as five segments in series.
 row res [list \
     [res 0.5 157.1 vss vss] \
@@ -194,16 +187,14 @@ row res [list \
     [res 1 150.55 r2n2 r2n1] [res 1 150.55 r2p2 r2p1] \
     [res 1 150.55 r2p2 r2p3] [res 1 150.55 r2n2 r2n3] \
     [res 1 150.55 vgn r2n3] [res 1 150.55 vgp r2p3] \
-    [res 1 150.55 vss vss]]
-
-# R1
-row res [list [res 1 38.65 vss vss] [res 1 38.65 c1p vgp] [res 1 38.65 c1n vgn] [res 1 38.65 vss vss]]
+    [res 1 150.55 vss vss] \
+    [res 1 38.65 vss vss] [res 1 38.65 c1p vgp] [res 1 38.65 c1n vgn] [res 1 38.65 vss vss]]
 
 # C2, Miller and sense capacitors, each pair mirrored about the middle
-row cap [concat \
-    [alternate 3 [cap 7 fbp scm] [cap 7 fbn scm]] \
-    [alternate 4 [cap 10 zp outp] [cap 10 zn outn]] \
-    [list [cap 27 vgp fbp] [cap 27 vgn fbn]]]
+set csp [cap 7 fbp scm]
+set csn [cap 7 fbn scm]
+row cap [list $csp $csn $csp [cap 27 vgp fbp] [cap 27 vgn fbn] $csn $csp $csn]
+row cap [alternate 4 [cap 10 zp outp] [cap 10 zn outn]]
 
 # Output sinks, two rows with one centroid
 set m7 [mos nmos 2 4 outp nb vss]
@@ -279,7 +270,7 @@ row nmos [list $cdummy $mca $mcb $mcb $mca $vss_tap $mct $mct $mct $mct $vss_tap
 
 # PLACEMENT
 set y 0.0
-set row_spans {}
+set stubs {}
 foreach row $rows {
     lassign $row kind items
 
@@ -293,7 +284,7 @@ foreach row $rows {
         lappend placed [list $item $center]
         foreach pin [item_pins $item $center] { lappend row_pins $pin }
         set reach [expr {max($reach, [item_reach $item])}]
-        set x [expr {$x + $width + $::unit_gap}]
+        set x [expr {$x + $width + $unit_gap}]
     }
 
     set down_nets [lsort -unique [lmap pin $row_pins {expr {[lindex $pin 3] eq "down" ? [lindex $pin 0] : [continue]}}]]
@@ -316,10 +307,9 @@ foreach row $rows {
         set ty [expr {$ty + $track_pitch}]
     }
     set y_end [expr {$ty - $track_pitch + $channel_margin}]
-    lappend row_spans [list $y $y_end [expr {$x - $unit_gap}]]
     set y [expr {$y_end + $row_gap}]
 
-    puts "ROW $kind at y = $origin, x up to $x"
+    puts [format "row of %s at y = %.2f um, up to x = %.2f um" $kind $origin [expr {$x - $unit_gap}]]
 
     # devices
     foreach entry $placed {
@@ -333,8 +323,7 @@ foreach row $rows {
     foreach pin $row_pins {
         lassign $pin net px py dir layer
         set track [dict get [expr {$dir eq "up" ? $up_tracks : $tracks}] $net]
-        add_pin $net $px [expr {$origin + $py}] $dir $layer
-        lappend ::stubs [list $net $px [expr {$origin + $py}] $track $layer $dir]
+        lappend stubs [list $net $px [expr {$origin + $py}] $track $layer $dir]
     }
 }
 
@@ -397,25 +386,47 @@ foreach net [dict keys $net_tracks] {
     }
 }
 
-set trunks $cap_stacks
-foreach entry [lsort -real -index 1 $trunked] {
-    set net [lindex $entry 0]
-    set list [dict get $net_tracks $net]
-    lassign [span_of $list] low high
-    set trunk_x [expr {[tcl::mathfunc::max {*}[lmap entry $list {lindex $entry 2}]] + 1.0}]
+# The two halves of a differential net get neighbouring trunks.
+proc partner {net} {
+    if {[regexp {^(.*)p$} $net -> stem]} { return ${stem}n }
+    if {[regexp {^(.*)n$} $net -> stem]} { return ${stem}p }
+    return ""
+}
+
+proc free_x {x low high} {
+    global trunks trunk_pitch
     set moved 1
     while {$moved} {
         set moved 0
         foreach trunk $trunks {
             lassign $trunk other_x other_low other_high
-            if {abs($trunk_x - $other_x) < $trunk_pitch - 0.001 && $low < $other_high + 1.0 && $high > $other_low - 1.0} {
-                set trunk_x [expr {$other_x + $trunk_pitch}]
+            if {abs($x - $other_x) < $trunk_pitch - 0.001 && $low < $other_high + 1.0 && $high > $other_low - 1.0} {
+                set x [expr {$other_x + $trunk_pitch}]
                 set moved 1
             }
         }
     }
-    lappend trunks [list $trunk_x $low $high]
-    dict set trunk_at $net $trunk_x
+    return $x
+}
+
+set trunks $cap_stacks
+set trunk_at {}
+foreach entry [lsort -real -index 1 $trunked] {
+    set net [lindex $entry 0]
+    if {[dict exists $trunk_at $net]} { continue }
+    set group [list $net]
+    set other [partner $net]
+    if {$other ne "" && [lsearch -index 0 $trunked $other] >= 0} { lappend group $other }
+
+    set tracks {}
+    foreach member $group { lappend tracks {*}[dict get $net_tracks $member] }
+    lassign [span_of $tracks] low high
+    set trunk_x [expr {[tcl::mathfunc::max {*}[lmap track $tracks {lindex $track 2}]] + 1.0}]
+    foreach member [lsort $group] {
+        set trunk_x [free_x $trunk_x $low $high]
+        lappend trunks [list $trunk_x $low $high]
+        dict set trunk_at $member $trunk_x
+    }
 }
 
 foreach net [lsort [dict keys $net_tracks]] {
