@@ -33,8 +33,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
-	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

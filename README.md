@@ -2,7 +2,7 @@
 
 A current-mode filtering delta-sigma ADC on IHP SG13G2 for the I branch of a duty-cycled 2.4 GHz receiver. The mixer's output current is filtered and digitised in one loop: a current-driven biquad whose feedback resistor is an embedded second-order, 1-bit continuous-time modulator with a current DAC, so the loop itself rejects blockers. The output is a 128 MHz bitstream. The target is 58 dB SNDR in 1 MHz from one 1.08 to 1.32 V supply over -20 to 85 C, at 250 uA.
 
-The design is at its first cut: every analog block exists as transistors on the kit and the whole loop converts in ngspice. Nothing is drawn yet, and the model, the test logic and their checks are still to come (see signoff/pending).
+The design is at its first cut: every analog block exists as transistors on the kit and the whole loop converts in ngspice. The core (ota1 with R1, C1, R2 and C2) is drawn and extracted, and the loop benches use its extracted netlist (see doc/core_layout.md). The model, the test logic and their checks are still to come (see signoff/pending).
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ The cells are in cells/ (one block a file), the modulator and the top level `fad
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads and bottom-plate loads), not from a layout or a model. All of them come from one run of `.ci/run` in a clean clone of the commit that added the bench clock's series resistor, on this machine. Rows marked open stand in signoff/pending.
+Unless a row says otherwise, the figures below are from the schematic (transistors with estimated wire loads and bottom-plate loads), not from a layout or a model. They come from one run of `.ci/run` in a clean clone of the commit that added the bench clock's series resistor, on this machine, and the loop rows have not been run again since the core was drawn. The ota1_pm rows come from `signoff sim signoff/adc.toml pm` at each corner with the extracted core and the integrators on the schematic, and core_pm_dm from `signoff run signoff/core.toml`, both on the commit that drew the core. Rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -35,8 +35,9 @@ Every figure below is from the schematic (transistors with estimated wire loads 
 | wakeup_mismatch, five samples at tt | at most 0.05 | 0 to 0.016 in samples 1 to 4, sample 5 stopped by the simulator | | | open |
 | convert, worst density error at -50%, 0 and +50% | at most 0.05 | 0.016 | 0.031 | no figure, the simulator stopped | open |
 | blocker, density error at -50% under 8 MHz at twice full scale | at most 0.05 | 0 | | | met |
-| ota1_pm_dm | at least 55 deg | 74.2 | 70.8 | 81.5 | met on the schematic, extraction open |
-| ota1_pm_cm | at least 45 deg | 70.4 | 71.6 | 69.6 | met on the schematic, extraction open |
+| ota1_pm_dm, extracted core | at least 55 deg | 70.8 | 66.9 | 78.9 | met |
+| ota1_pm_cm, extracted core | at least 45 deg | 64.8 | 66.4 | 63.6 | met |
+| core_pm_dm, extracted core alone | at least 55 deg | 70.9 | 66.9 | 79.1 | met |
 | int_pm_dm, worse of int1 and int2 | at least 55 deg | 68.7 | 73.4 | 64.2 | met |
 | int_pm_cm, worse of int1 and int2 | at least 45 deg | 68.1 | 72.7 | 63.0 | met |
 | supply_current, clocks 49 to 112 | at most 500 uA | 252 | | | met |
@@ -84,12 +85,13 @@ With `test` high the input switches open and the itest injector drives +itest/2 
 
 ## Building and testing
 
-The project needs `signoff`, the sign-off tool installed on this machine, with ngspice 45 and the SG13G2 kit under PDK_ROOT. `signoff run` prints the verdict on its last line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off tool installed on this machine, with ngspice 45, Magic, the KLayout Python module under $PYTHON_EXE and the SG13G2 kit under PDK_ROOT. `signoff run` prints the verdict on its last line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the loop at typical (bench convert) and prints its densities |
-| `make test` | runs the Python tests and `signoff run signoff/adc.toml` |
+| `make layout` | draws the core in batch Magic into build/gds/core.gds |
+| `make test` | runs the Python tests, `make layout`, `signoff run signoff/core.toml` and `signoff run signoff/adc.toml` |
 | `make bench BENCH=comp CORNER=ss_cold` | one bench at one corner while designing |
 | `bash .ci/run` | installs what CI needs and runs `make test` |
 
