@@ -1,8 +1,10 @@
 PYTHON ?= build/venv/bin/python
 CONFIG := signoff/adc.toml
 CORNER ?= tt
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all loop test pytest signoff bench sndr-transistor clean
+.PHONY: all loop test pytest signoff bench layout sndr-transistor clean
 
 all: loop
 
@@ -23,13 +25,24 @@ build/venv/bin/python:
 	python3 -m venv build/venv
 	build/venv/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy
 
+# DRAWN CORE
+# Magic writes rppd without EXTBlock, so the script adds it to the GDS.
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.tcl layout/extblock.py
+	mkdir -p build/gds
+	rm -f $@
+	CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	$(PYTHON_EXE) layout/extblock.py $@
+
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 clean:
