@@ -44,6 +44,7 @@ cln on 0 30f
 .control
 op
 print v(op) v(on) v(c1p) v(c1n)
+* An estimate: .noise sees the loop open with the bit held, and no clocked noise.
 noise v(op,on) iin dec 40 10k 1meg
 setplot noise1
 let f = frequency
