@@ -2,7 +2,9 @@ half full scale under an 8 MHz blocker of twice full scale
 .include $ROOT/levels/integrators.sp
 .include $ROOT/levels/modulator.sp
 .include $ROOT/levels/fadc.sp
-.param tclk=7.8125n tref=0 trel={660*tclk} tclkon={652*tclk} testlevel=0
+* The run starts from the converged power-down state with the references on,
+* and pd falls after eight clocks.
+.param tclk=7.8125n refinit=1 tref=0 trel={8*tclk} tclkon=0 testlevel=0
 .include $ROOT/benches/harness.sp
 
 vdd vdd 0 {vdd}
@@ -14,7 +16,13 @@ imixp mix iinp sin(-4.925u 19.7u 8meg)
 imixn mix iinn sin(4.925u -19.7u 8meg)
 
 .control
-tran 0.2n 6.67u 5.05u
+save clk pd bs xdut.vcm xdut.c1p xdut.c1n
+tran 0.2n 1.58u
+* POWER-DOWN STATE AT THE START
+let vcmstart = v(xdut.vcm)[0]
+let c1start = 0.5 * (v(xdut.c1p)[0] + v(xdut.c1n)[0])
+echo "start_vcm_v = $&vcmstart"
+echo "start_c1_cm_v = $&c1start"
 set wr_singlescale
 set wr_vecnames
 let clk = v(clk)

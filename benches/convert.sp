@@ -2,7 +2,9 @@ DC transfer at -50, 0 and +50 percent of full scale
 .include $ROOT/levels/integrators.sp
 .include $ROOT/levels/modulator.sp
 .include $ROOT/levels/fadc.sp
-.param tclk=7.8125n tref=0 trel={660*tclk} tclkon={652*tclk} testlevel=0
+* The run starts from the converged power-down state with the references on,
+* and pd falls after eight clocks.
+.param tclk=7.8125n refinit=1 tref=0 trel={8*tclk} tclkon=0 testlevel=0
 .include $ROOT/benches/harness.sp
 
 vdd vdd 0 {vdd}
@@ -12,11 +14,17 @@ vitest itest 0 0
 * INPUT STEPS: -9.85 uA to clock 192, 0 to clock 320, +9.85 uA after
 * Each step starts 3.75 ns after its clock edge. A breakpoint on the edge
 * itself stopped the run with a timestep too small.
-imixp mix iinp pwl(0 -4.925u 6.66u -4.925u 6.67u 0 7.66u 0 7.67u 4.925u)
-imixn mix iinn pwl(0 4.925u 6.66u 4.925u 6.67u 0 7.66u 0 7.67u -4.925u)
+imixp mix iinp pwl(0 -4.925u {trel+1.50375u} -4.925u {trel+1.51375u} 0 {trel+2.50375u} 0 {trel+2.51375u} 4.925u)
+imixn mix iinn pwl(0 4.925u {trel+1.50375u} 4.925u {trel+1.51375u} 0 {trel+2.50375u} 0 {trel+2.51375u} -4.925u)
 
 .control
-tran 0.2n 8.67u 5.05u
+save clk pd bs xdut.vcm xdut.c1p xdut.c1n
+tran 0.2n 3.58u
+* POWER-DOWN STATE AT THE START
+let vcmstart = v(xdut.vcm)[0]
+let c1start = 0.5 * (v(xdut.c1p)[0] + v(xdut.c1n)[0])
+echo "start_vcm_v = $&vcmstart"
+echo "start_c1_cm_v = $&c1start"
 set wr_singlescale
 set wr_vecnames
 let clk = v(clk)

@@ -1,8 +1,12 @@
-* Bench sources shared by the loop benches. The deck sets tclk, tref, trel,
-* tclkon and testlevel, and drives the mixer's currents itself. Drivers run
+* Bench sources shared by the loop benches. The deck sets tclk, refinit, tref,
+* trel, tclkon and testlevel, and drives the mixer's currents itself. Drivers run
 * from their own supply, so the converter's current is i(vdd) alone.
 
 vbench vddb 0 {vdd}
+
+* Loop runs stopped with a timestep too small at the bench clock's rising edge
+* under the default reltol of 1e-3.
+.option reltol=1e-4
 
 * CLOCK: 128 MHz from tclkon, falling at every multiple of tclk after it
 * A sine squared up by two kit inverters, because a pulse source stopped long
@@ -19,10 +23,10 @@ xpddrv pd pd0 vddb 0 sg13g2_buf_2
 vtest0 test0 0 {testlevel}
 xtestdrv test test0 vddb 0 sg13g2_buf_1
 
-* REFERENCES: off at first, valid from tref
-vref0 vref0 0 pwl(0 0 {tref} 0 {tref+100n} 1.0)
+* REFERENCES: valid from tref, or from the start with refinit = 1
+vref0 vref0 0 pwl(0 {refinit} {tref} {refinit} {tref+100n} 1.0)
 rvref vref0 vref 100
-iiref 0 iref pwl(0 0 {tref} 0 {tref+100n} 10u)
+iiref 0 iref pwl(0 {10u*refinit} {tref} {10u*refinit} {tref+100n} 10u)
 
 * NORTON MIXER: 20 kOhm a side to 0.5 V
 vmix mix 0 0.5

@@ -2,7 +2,7 @@ power-down current with the references off and the clock running
 .include $ROOT/levels/integrators.sp
 .include $ROOT/levels/modulator.sp
 .include $ROOT/levels/fadc.sp
-.param tclk=7.8125n tref=1 trel=1 tclkon=0 testlevel=0
+.param tclk=7.8125n refinit=0 tref=1 trel=1 tclkon=0 testlevel=0
 .include $ROOT/benches/harness.sp
 
 vdd vdd 0 {vdd}

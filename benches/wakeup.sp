@@ -2,7 +2,7 @@ wake-up from power-down at half full scale
 .include $ROOT/levels/integrators.sp
 .include $ROOT/levels/modulator.sp
 .include $ROOT/levels/fadc.sp
-.param tclk=7.8125n tref=0 trel={660*tclk} tclkon={652*tclk} testlevel=0
+.param tclk=7.8125n refinit=0 tref=0 trel={660*tclk} tclkon={652*tclk} testlevel=0
 .include $ROOT/benches/harness.sp
 
 vdd vdd 0 {vdd}
@@ -14,6 +14,7 @@ imixp mix iinp 4.925u
 imixn mix iinn -4.925u
 
 .control
+save clk pd bs
 tran 0.2n 6.67u 5.05u
 set wr_singlescale
 set wr_vecnames
