@@ -17,7 +17,7 @@ bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # LOOP SPECTRUM ON TRANSISTORS, OUTSIDE CI
-sndr-transistor: $(PYTHON)
+sndr-transistor: $(PYTHON) layout
 	signoff sim sweeps/long.toml sndr --corner $(CORNER) --out build/sndr-$(CORNER)
 
 # PYTHON ENVIRONMENT
