@@ -20,17 +20,18 @@ XCBP fbp vss cparasitic c=8f
 XCBN fbn vss cparasitic c=8f
 
 * reset on hold
-* Hold is also high in power-down, so the virtual grounds are parked as well.
-XSNP vgp hold fbp vss sg13_lv_nmos w=2u l=0.13u                ; a few kOhm is ample for a 250 ns hold
-XSPP vgp holdb fbp vdd sg13_lv_pmos w=2u l=0.13u
-XSNN vgn hold fbn vss sg13_lv_nmos w=2u l=0.13u
-XSPN vgn holdb fbn vdd sg13_lv_pmos w=2u l=0.13u
-* Without this park the shorted integrator has a second operating point with input and
-* output near vss, where the input pair is off and the CMFB cannot pull the output up.
-XGNP vgp hold vcm vss sg13_lv_nmos w=2u l=0.13u
-XGPP vgp holdb vcm vdd sg13_lv_pmos w=2u l=0.13u
-XGNN vgn hold vcm vss sg13_lv_nmos w=2u l=0.13u
-XGPN vgn holdb vcm vdd sg13_lv_pmos w=2u l=0.13u
+* The reset is differential. Shorting each capacitor joined each output to its
+* own virtual ground, so a park on the CMFB reference set both common modes and
+* the output stage's imbalance was drawn from the reference tap.
+XSDN vgp hold vgn vss sg13_lv_nmos w=2u l=0.13u                ; a few kOhm is ample for a 250 ns hold
+XSDP vgp holdb vgn vdd sg13_lv_pmos w=2u l=0.13u
+XSON fbp hold fbn vss sg13_lv_nmos w=2u l=0.13u
+XSOP fbp holdb fbn vdd sg13_lv_pmos w=2u l=0.13u
+* power-down park
+XGNP vgp pd vcm vss sg13_lv_nmos w=1u l=0.13u
+XGPP vgp pdb vcm vdd sg13_lv_pmos w=1u l=0.13u
+XGNN vgn pd vcm vss sg13_lv_nmos w=1u l=0.13u
+XGPN vgn pdb vcm vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire load
 XWVP vgp vss cparasitic c=5f
@@ -67,17 +68,18 @@ XCBP fbp vss cparasitic c=12f
 XCBN fbn vss cparasitic c=12f
 
 * reset on hold
-* Hold is also high in power-down, so the virtual grounds are parked as well.
-XSNP vgp hold fbp vss sg13_lv_nmos w=2u l=0.13u                ; a few kOhm is ample for a 250 ns hold
-XSPP vgp holdb fbp vdd sg13_lv_pmos w=2u l=0.13u
-XSNN vgn hold fbn vss sg13_lv_nmos w=2u l=0.13u
-XSPN vgn holdb fbn vdd sg13_lv_pmos w=2u l=0.13u
-* Without this park the shorted integrator has a second operating point with input and
-* output near vss, where the input pair is off and the CMFB cannot pull the output up.
-XGNP vgp hold vcm65 vss sg13_lv_nmos w=2u l=0.13u
-XGPP vgp holdb vcm65 vdd sg13_lv_pmos w=2u l=0.13u
-XGNN vgn hold vcm65 vss sg13_lv_nmos w=2u l=0.13u
-XGPN vgn holdb vcm65 vdd sg13_lv_pmos w=2u l=0.13u
+* The reset is differential. Shorting each capacitor joined each output to its
+* own virtual ground, so a park on the CMFB reference set both common modes and
+* the output stage's imbalance was drawn from the reference tap.
+XSDN vgp hold vgn vss sg13_lv_nmos w=2u l=0.13u                ; a few kOhm is ample for a 250 ns hold
+XSDP vgp holdb vgn vdd sg13_lv_pmos w=2u l=0.13u
+XSON fbp hold fbn vss sg13_lv_nmos w=2u l=0.13u
+XSOP fbp holdb fbn vdd sg13_lv_pmos w=2u l=0.13u
+* power-down park
+XGNP vgp pd vcm65 vss sg13_lv_nmos w=1u l=0.13u
+XGPP vgp pdb vcm65 vdd sg13_lv_pmos w=1u l=0.13u
+XGNN vgn pd vcm65 vss sg13_lv_nmos w=1u l=0.13u
+XGPN vgn pdb vcm65 vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire load
 XWVP vgp vss cparasitic c=5f
