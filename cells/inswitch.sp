@@ -27,6 +27,21 @@ XSWN iinn son c1n vss sg13_lv_nmos w=40u l=0.3u ng=8
 XPKP c1p hold vcm vss sg13_lv_nmos w=4u l=0.3u            ; 1.5 kOhm, 30 ns with C1
 XPKN c1n hold vcm vss sg13_lv_nmos w=4u l=0.3u
 
+* TEST TERMINATIONS
+* With the input switches open, R1 and R2 alone left C1's common mode to ota1,
+* which then has a second state with C1 and its outputs near vss. Each C1 node
+* is terminated in test mode as the mixer terminates it, so the test-mode
+* transfer is the normal one (full scale 19.7 uA). The resistors are two R1
+* units, so the ratio R1/Rt that sets the full scale tracks.
+XRTP1 c1p rtp1 vss rppd w=1u l=38.65u                     ; 2 x 10 kOhm
+XRTP2 rtp1 rtp vss rppd w=1u l=38.65u
+XRTN1 c1n rtn1 vss rppd w=1u l=38.65u
+XRTN2 rtn1 rtn vss rppd w=1u l=38.65u
+XTTP rtp ten vcm vss sg13_lv_nmos w=10u l=0.13u ng=2       ; about 100 Ohm, at the vcm end to keep its gate off C1
+XTTN rtn ten vcm vss sg13_lv_nmos w=10u l=0.13u ng=2
+XCW4 rtp vss cparasitic c=5f
+XCW5 rtn vss cparasitic c=5f
+
 * ITEST INJECTOR
 * Low-voltage cascode mirrors. The resistor drop sets the cascode gates above
 * the main gates, and the main devices on both sides of each mirror see the
