@@ -1,0 +1,35 @@
+common modes at the end of the start-up hold
+.include $ROOT/levels/integrators.sp
+.include $ROOT/levels/modulator.sp
+.include $ROOT/levels/fadc.sp
+.param tclk=7.8125n tref=0 trel={660*tclk} tclkon={652*tclk} testlevel=0
+.include $ROOT/benches/harness.sp
+
+vdd vdd 0 {vdd}
+xdut iinp iinn itest iref vref clk pd test bs vdd 0 fadc
+vitest itest 0 0
+
+* HALF FULL SCALE, AS IN THE WAKE-UP BENCH
+imixp mix iinp 4.925u
+imixn mix iinn -4.925u
+
+.control
+tran 0.2n 5.42u 5.1u
+
+* SAMPLED 1 ns BEFORE HOLD FALLS
+meas tran thold when v(xdut.hold)=0.5 fall=1
+let tsample = thold - 1n
+meas tran vcm_v find v(xdut.vcm) at=$&tsample
+meas tran vcm65_v find v(xdut.vcm65) at=$&tsample
+meas tran c1p find v(xdut.c1p) at=$&tsample
+meas tran c1n find v(xdut.c1n) at=$&tsample
+meas tran v2p find v(xdut.v2p) at=$&tsample
+meas tran v2n find v(xdut.v2n) at=$&tsample
+let c1cm = (c1p + c1n)/2
+let v2cm = (v2p + v2n)/2
+let tend = (thold - 5.15625u)/7.8125n
+echo "hold_clocks = $&tend"
+echo "c1_cm_v = $&c1cm"
+echo "v2_cm_v = $&v2cm"
+.endc
+.end
