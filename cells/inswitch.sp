@@ -28,11 +28,10 @@ XPKP c1p hold vcm vss sg13_lv_nmos w=4u l=0.3u            ; 1.5 kOhm, 30 ns with
 XPKN c1n hold vcm vss sg13_lv_nmos w=4u l=0.3u
 
 * TEST TERMINATIONS
-* With the input switches open, R1 and R2 alone left C1's common mode to ota1,
-* which then has a second state with C1 and its outputs near vss. Each C1 node
-* is terminated in test mode as the mixer terminates it, so the test-mode
-* transfer is the normal one (full scale 19.7 uA). The resistors are two R1
-* units, so the ratio R1/Rt that sets the full scale tracks.
+* Each C1 node is terminated in test mode as the mixer terminates it, because
+* with the input switches open ota1 and its network have a second state with
+* C1 and both outputs near vss. Two R1 units a side keep the test full scale
+* at the normal 19.7 uA and let it track R1.
 XRTP1 c1p rtp1 vss rppd w=1u l=38.65u                     ; 2 x 10 kOhm
 XRTP2 rtp1 rtp vss rppd w=1u l=38.65u
 XRTN1 c1n rtn1 vss rppd w=1u l=38.65u

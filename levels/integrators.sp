@@ -20,9 +20,10 @@ XCBP fbp vss cparasitic c=8f
 XCBN fbn vss cparasitic c=8f
 
 * reset on hold
-* The reset is differential. Shorting each capacitor joined each output to its
-* own virtual ground, so a park on the CMFB reference set both common modes and
-* the output stage's imbalance was drawn from the reference tap.
+* The reset is differential, so the input common mode stays with the input
+* resistors and the output common mode with the CMFB. A short across each
+* capacitor with a park on the CMFB reference drew the output stage's
+* imbalance from the divider tap.
 XSDN vgp hold vgn vss sg13_lv_nmos w=2u l=0.13u                ; a few kOhm is ample for a 250 ns hold
 XSDP vgp holdb vgn vdd sg13_lv_pmos w=2u l=0.13u
 XSON fbp hold fbn vss sg13_lv_nmos w=2u l=0.13u
@@ -68,9 +69,10 @@ XCBP fbp vss cparasitic c=12f
 XCBN fbn vss cparasitic c=12f
 
 * reset on hold
-* The reset is differential. Shorting each capacitor joined each output to its
-* own virtual ground, so a park on the CMFB reference set both common modes and
-* the output stage's imbalance was drawn from the reference tap.
+* The reset is differential, so the input common mode stays with the input
+* resistors and the output common mode with the CMFB. A short across each
+* capacitor with a park on the CMFB reference drew the output stage's
+* imbalance from the divider tap.
 XSDN vgp hold vgn vss sg13_lv_nmos w=2u l=0.13u                ; a few kOhm is ample for a 250 ns hold
 XSDP vgp holdb vgn vdd sg13_lv_pmos w=2u l=0.13u
 XSON fbp hold fbn vss sg13_lv_nmos w=2u l=0.13u
