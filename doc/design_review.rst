@@ -96,7 +96,7 @@ Findings of the first review
      - Lines revised to 250 uA active and about 330 uA in test mode.
      - row ``supply_current`` and bench ``supply_test`` (test mode, 75%
        tester current)
-     - Met: 252 uA at tt (row ``supply_current``) and 206 uA in test mode at 75% tester current (row ``supply_test_current``), the test logic not included because it is not built. In that test-mode run the loop sat at density 1 after about 70 clocks (row ``test_density``, open).
+     - Met: 252 uA at tt (row ``supply_current``). In test mode at 75% tester current the first cut drew 206 uA, and the loop sat at density 1 after about 70 clocks (case 14). With the test termination it draws 258 uA at tt (row ``supply_test_current``), the test logic not included because it is not built.
    * - 10
      - Read as 5% of the input full scale, the wake-up limit allowed only
        1.6 counts of 64.
@@ -140,3 +140,56 @@ Cases of the second reading
      - the loop benches start with the references off and raise them about
        5 us before pd falls, test mode (bench ``supply_test``) included
      - Fixed. The loop benches run with this lead, and wake-up is met at every corner. The co-simulation is not built yet.
+
+Cases found on the first cut
+----------------------------
+
+Two faults were found in runs of the first cut and were reviewed as changes of
+the architecture. Figures are from single-bench runs of the schematic, as the
+README's table of the start-up hold and test mode states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - 13
+     - In hold each integrator's output was shorted to its own virtual ground
+       and parked on its CMFB reference, so the CMFB had no authority and the
+       output stage's imbalance (4 to 30 uA) was drawn from the vcm and vcm65
+       taps. At the end of the hold vcm read 0.27 V and C1 0.28 V at tt, and
+       C1 0.31 V at ss_cold, where ota1 enters its low state in normal mode
+       too. Wake-up was met only because the mixer pulled C1 back in about
+       360 ns.
+     - high
+     - The integrators are reset differentially: in hold one gate joins the
+       two virtual grounds and another the two outputs. Their inputs are parked
+       on the references in power-down only. Nothing in hold draws on vcm, so
+       the C1 park stays on it.
+     - bench ``hold``, rows ``hold_vcm``, ``hold_c1_cm`` and ``hold_v2_cm``
+       (0.47 to 0.53 V at every corner), and row ``wakeup``
+     - Met: vcm, C1 and V2 read 0.493, 0.493 and 0.513 V at tt, 0.486, 0.486
+       and 0.495 V at ss_cold, 0.494, 0.494 and 0.497 V at ff_hot. Wake-up at
+       tt reads 0.016 (47 of 64).
+   * - 14
+     - In test mode the input switches are open and only R1 and R2 held C1's
+       common mode. ota1 with its network has a second stable state with C1
+       and both outputs near vss, and the loop sat at density 1 at 75% of the
+       test full scale (density error 0.125 at tt).
+     - high
+     - Each C1 node is terminated in test mode by 20 kOhm (two R1 units) to
+       vcm through a switch closed by the test enable. The test-mode transfer
+       is then the normal one, with a full scale of 19.7 uA, and the tester
+       currents are 4.925 and 14.775 uA. The switches are open in power-down
+       and in normal mode, and add no supply current.
+     - bench ``c1_recovery`` (low start in test mode, every corner) and bench
+       ``supply_test`` (25% then 75% in one run, rows ``test_density`` and
+       ``supply_test_current``)
+     - Met: from the low start C1 returns to 0.496, 0.492 and 0.497 V at tt,
+       ss_cold and ff_hot, against 0.027 V at tt without the termination. Test
+       mode gives densities of 0.609 and 0.875 at tt (error 0.016).

@@ -55,10 +55,24 @@ Rows of the design review, from the same run:
 | int1 virtual-ground excursion (bench int1) | | 160 mV | 130 mV | 238 mV |
 | inswitch_ron at 0.5 V | at most 300 Ohm | 71 | 173 | 54 |
 | pd_cells, sum of the cells alone | at most 2000 nA | | | 719 |
-| supply_test_current, test mode at 75% | at most 500 uA | 206 | | |
-| test_density, test mode at 75% (ideal 0.875) | at most 0.05 | 0.125, open | | |
 
-The test-mode supply current does not include the test logic, which is not built yet and is expected to add about 80 uA.
+The rows above were not run again after the integrators were given a differential reset and C1 its test-mode termination, except wake-up at tt and the power-down rows below.
+
+Rows of the start-up hold and of test mode, from single-bench runs (`signoff sim`) of the schematic on the commit that added these rows:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| hold_vcm, 1 ns before hold falls | 0.47 to 0.53 V | 0.493 | 0.486 | 0.494 |
+| hold_c1_cm | 0.47 to 0.53 V | 0.493 | 0.486 | 0.494 |
+| hold_v2_cm | 0.47 to 0.53 V | 0.513 | 0.495 | 0.497 |
+| c1_recovery, test mode, 8 us after a low start | 0.47 to 0.53 V | 0.496 | 0.492 | 0.497 |
+| test_density, worse of 25% and 75% (ideal 0.625 and 0.875) | at most 0.05 | 0.016 (0.609 and 0.875) | | |
+| supply_test_current, test mode at 75% | at most 500 uA | 258 | | |
+| wakeup, density error at clocks 129 to 192 | at most 0.05 | 0.016 (47 of 64) | | |
+| pd_current, references off, clock running | at most 2 uA | | | 0.72 |
+| pd_cells, sum of the cells alone | at most 2000 nA | | | 719 |
+
+These loop runs (benches hold, supply_test and wakeup) used the bench clock of a pulse source through 1 kOhm and two inverters, because the sine clock of the committed bench harness stopped a run of `hold` at tt with a timestep too small eight clocks after release. Wake-up was run at tt alone, without its mismatch samples, and its density was taken from that run's trace by tools/density.py. The power-down runs used the committed harness, and c1_recovery is a block testbench without a clock. The test-mode supply current does not include the test logic, which is not built yet and is expected to add about 80 uA.
 
 ## Ports
 
@@ -66,7 +80,7 @@ The test-mode supply current does not include the test logic, which is not built
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply for analog and logic |
 | iinp, iinn | in | current, CM 0.5 V | mixer output |
-| itest | in | 0 to 16.5 uA into the pin | test current, injected as +itest/2 and -itest/2 |
+| itest | in | 0 to 14.8 uA into the pin | test current, injected as +itest/2 and -itest/2 |
 | iref | in | 10 uA into the pin | reference current |
 | vref | in | 1.0 V, about 20 uA | reference voltage |
 | clk | in | 128 MHz CMOS, 50% duty | clock |
@@ -74,13 +88,13 @@ The test-mode supply current does not include the test logic, which is not built
 | test | in | CMOS | production test: input switches open, itest connected |
 | bs | out | CMOS | bitstream, changes just after the falling clk edge |
 
-vref and iref must be valid for at least 5 us before pd falls. The vcm divider is never switched off, so parked C1 charges to vcm while pd is still high (about 0.9 us time constant at the slow corner). In test mode the input switches are open and this is the only path that sets C1's common mode.
+vref and iref must be valid for at least 5 us before pd falls. The vcm divider is never switched off, so parked C1 charges to vcm while pd is still high (about 0.9 us time constant at the slow corner).
 
-A positive differential input current (iinp above iinn) raises the density of bs above one half. Full scale is 19.7 uA differential in normal mode and 16.5 uA in test mode.
+A positive differential input current (iinp above iinn) raises the density of bs above one half. Full scale is 19.7 uA differential in both modes.
 
 ## Test mode
 
-With `test` high the input switches open and the itest injector drives +itest/2 into c1p and -itest/2 out of c1n. The loop then has no source resistance, its full scale is 16.5 uA and tester currents of 25% and 75% of it ideally give densities of 0.625 and 0.875. The test logic that counts ones over 128 clocks against the window pins is not built yet. When it is, both flops of its `test` synchroniser must be reset asynchronously by pd, so that every power-down clears the logic and an old pass cannot survive a pd pulse with `test` held high.
+With `test` high the input switches open and the itest injector drives +itest/2 into c1p and -itest/2 out of c1n. Each C1 node is then terminated by 20 kOhm to vcm, as the mixer terminates it in normal mode, so the test-mode transfer and full scale (19.7 uA) are the normal ones. Tester currents of 4.925 uA and 14.775 uA (25% and 75% of full scale) ideally give densities of 0.625 and 0.875. Without the termination, R1 and R2 alone would hold C1's common mode, and ota1 with its network has a second stable state with C1 and both outputs near vss. The test logic that counts ones over 128 clocks against the window pins is not built yet. When it is, both flops of its `test` synchroniser must be reset asynchronously by pd, so that every power-down clears the logic and an old pass cannot survive a pd pulse with `test` held high.
 
 ## Building and testing
 
