@@ -2,7 +2,7 @@ common modes at the end of the start-up hold
 .include $ROOT/levels/integrators.sp
 .include $ROOT/levels/modulator.sp
 .include $ROOT/levels/fadc.sp
-.param tclk=7.8125n tref=0 trel={660*tclk} tclkon={652*tclk} testlevel=0
+.param tclk=7.8125n refinit=0 tref=0 trel={660*tclk} tclkon={652*tclk} testlevel=0
 .include $ROOT/benches/harness.sp
 
 vdd vdd 0 {vdd}

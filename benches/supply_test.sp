@@ -2,7 +2,9 @@ test mode at 25 and 75 percent of the test full scale
 .include $ROOT/levels/integrators.sp
 .include $ROOT/levels/modulator.sp
 .include $ROOT/levels/fadc.sp
-.param tclk=7.8125n refinit=0 tref=0 trel={660*tclk} tclkon={652*tclk} testlevel={vdd}
+* The run starts from the converged power-down state with the references on,
+* and pd falls after eight clocks.
+.param tclk=7.8125n refinit=1 tref=0 trel={8*tclk} tclkon=0 testlevel={vdd}
 .include $ROOT/benches/harness.sp
 
 vdd vdd 0 {vdd}
@@ -13,13 +15,14 @@ imixn mix iinn 0
 * TESTER CURRENT: 4.925 uA to clock 192, 14.775 uA after
 * 25% and 75% of the test full scale of 19.7 uA. The step starts 3.75 ns
 * after its clock edge, as in the convert bench.
-iitest 0 itest pwl(0 0 0.1u 4.925u 6.66u 4.925u 6.67u 14.775u)
+iitest 0 itest pwl(0 4.925u {trel+1.50375u} 4.925u {trel+1.51375u} 14.775u)
 
 .control
-tran 0.2n 7.67u 5.05u
+save clk pd bs vdd#branch xdut.hold xdut.vcm xdut.c1p xdut.c1n xdut.v2p xdut.v2n
+tran 0.2n 2.58u
 
 * SUPPLY CURRENT AT 75%, CLOCKS 257 TO 320
-meas tran iavg avg i(vdd) from=7.15625u to=7.65625u
+meas tran iavg avg i(vdd) from=2.0625u to=2.5625u
 let idd = -iavg*1e6
 echo "idd_ua = $&idd"
 
@@ -37,10 +40,10 @@ echo "c1_cm_v = $&c1cm"
 echo "v2_cm_v = $&v2cm"
 
 * C1 COMMON MODE AT THE END OF EACH WINDOW
-meas tran c1p_25 find v(xdut.c1p) at=6.65625u
-meas tran c1n_25 find v(xdut.c1n) at=6.65625u
-meas tran c1p_75 find v(xdut.c1p) at=7.65625u
-meas tran c1n_75 find v(xdut.c1n) at=7.65625u
+meas tran c1p_25 find v(xdut.c1p) at=1.5625u
+meas tran c1n_25 find v(xdut.c1n) at=1.5625u
+meas tran c1p_75 find v(xdut.c1p) at=2.5625u
+meas tran c1n_75 find v(xdut.c1n) at=2.5625u
 let c1cm25 = (c1p_25 + c1n_25)/2
 let c1cm75 = (c1p_75 + c1n_75)/2
 echo "c1_cm_25_v = $&c1cm25"
