@@ -4,15 +4,11 @@
 
 vbench vddb 0 {vdd}
 
-* Loop runs stopped with a timestep too small at the bench clock's rising edge
-* under the default reltol of 1e-3.
-.option reltol=1e-4
-
 * CLOCK: 128 MHz from tclkon, falling at every multiple of tclk after it
-* A sine squared up by two kit inverters, because a pulse source stopped long
-* runs with a timestep too small at its own breakpoints. It holds at 0 V until
-* tclkon + tclk/4 and crosses mid-supply rising at tclkon + tclk/2.
-vclk0 clks 0 sin({vdd/2} {vdd/2} {1/tclk} {tclkon+tclk/4} 0 -90)
+* A pulse source with 100 ps edges, because a sine squared up by the same
+* inverters stopped runs with a timestep too small (see doc/notes on the
+* bench clock).
+vclk0 clks 0 pulse(0 {vdd} {tclkon+tclk/2} 100p 100p {tclk/2-100p} {tclk})
 rclk0 clks clk0 1k
 xclkdrv1 clk1 clk0 vddb 0 sg13g2_inv_1
 xclkdrv2 clk clk1 vddb 0 sg13g2_inv_4
