@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all loop test pytest signoff bench layout sndr-transistor clean
+.PHONY: all loop test pytest signoff bench layout crossed sndr-transistor clean
 
 all: loop
 
@@ -15,6 +15,10 @@ loop:
 # ONE BENCH WHILE DESIGNING
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# CROSSED CORNERS, OUTSIDE CI
+crossed: layout
+	signoff run sweeps/crossed.toml
 
 # LOOP SPECTRUM ON TRANSISTORS, OUTSIDE CI
 sndr-transistor: $(PYTHON) layout
