@@ -1,7 +1,13 @@
-# Loop runs stopping with a timestep too small in the bench clock driver
+# Loop runs stopping with a timestep too small at the bench clock
 
-Two loop runs stopped before their window: `convert` at tt (6.645 us) and `wakeup` at ff_hot (6.309 us), both with "Timestep too small" on the internal node of the bench's first clock buffer. The other runs of the same decks finished. The pulse source had 60 ps edges and drove the kit buffer directly, and with method=gear and the default tolerances the solver could not pass one of those edges.
+Loop runs stopped before their window with "Timestep too small" (a step of 2.5e-22 s) on a node of the bench's clock driver: `convert` at tt and `wakeup` at ff_hot when a pulse source with 60 ps edges drove a kit buffer directly, then mismatch sample 5 of `wakeup` (6.184 us) and `convert` at ff_hot (5.911 us) once the source had 100 ps edges and 1 kOhm in series. The other runs of the same decks finished, and each failure repeated for the same corner and seed.
 
-The bench clock now comes from a source with 100 ps edges through 1 kOhm into two kit inverters. That did not cure it: in the next whole run, mismatch sample 5 of `wakeup` at tt stopped at 6.184 us on the source node itself, with a timestep of 2.5e-22 s, which points at the pulse source's own breakpoints after several hundred periods. A clock made from a sine (no breakpoints) squared up by the same inverters is the next step. It was written but not run through a whole loop bench yet, so it is not in the benches, and the failing sample stands in signoff/pending.
+We tried a sine squared up by the same two inverters, which has no breakpoints. It was worse: all six `wakeup` runs at tt (nominal and five samples) and `convert` at ff_hot stopped within 35 clocks of release, each at a rising clock edge inside the start-up hold. A short deck with the bench driver and clkgen alone stops the same way, and does not stop once the counter's clock is tied off, which points at the kit flops of the hold counter toggling on an edge that the step control met without a breakpoint.
 
-The same runs also showed that a loop run takes more than the 30 minutes that signoff allows a run by default when every core is busy, so the loop benches now allow 60 minutes.
+On a short loop deck (release after 80 clocks, 3 us) that stopped after 1.7 CPU-minutes with the sine:
+- gmin = 1e-10, rshunt = 1e12, itl4 = 100 and trap integration still stopped.
+- reltol = 1e-4 finished, but took 29 CPU-minutes, about twice the cost of a clock at the default tolerances.
+- A step limit of 0.1 ns finished, but costs more than the pulse source.
+- The pulse source with 100 ps edges through 1 kOhm finished in 13.6 CPU-minutes.
+
+So the bench clock is the pulse source again, at the default tolerances. Its breakpoints put a time point on every clock edge. The two earlier failures with this source happened about 0.4 to 0.9 ns after a rising edge, where the comparator regenerates, and are not understood. A run that stops still gives no figure and fails its row.
