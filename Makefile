@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all loop test pytest signoff bench layout crossed sndr-transistor clean
+.PHONY: all loop test pytest signoff bench layout crossed sndr-transistor testmode-corners clean
 
 all: loop
 
@@ -23,6 +23,10 @@ crossed: layout
 # LOOP SPECTRUM ON TRANSISTORS, OUTSIDE CI
 sndr-transistor: $(PYTHON) layout
 	signoff sim sweeps/long.toml sndr --corner $(CORNER) --out build/sndr-$(CORNER)
+
+# TEST MODE AT SS_COLD AND FF_HOT, OUTSIDE CI
+testmode-corners: layout
+	signoff sim sweeps/long.toml supply_test --corner ss_cold,ff_hot --out build/testmode-corners
 
 # PYTHON ENVIRONMENT
 build/venv/bin/python:
