@@ -11,4 +11,4 @@ Two fixes were tried on the bench `inthold` and neither holds at every corner:
 - Each capacitor shorted through the hold as in the first cut, with the virtual grounds parked on the reference only for the first 16 clocks (a `park` signal from the hold counter's fifth bit). Once the park opened, both integrators fell into their low state at every corner (outputs near 0.05 V), as the note on the hold latch describes for a shorted integrator without a park.
 - The differential reset kept, with a gate joining each OTA's first-stage outputs (d1p, d1n) in hold and int2's virtual grounds parked on vcm through the hold, where their current nearly cancels. int1 then reads 41, 27 and 51 mV from vcm at tt, ss_cold and ff_hot, and int2 0.654 V at tt and 0.590 V at ff_hot, but int2 still falls to 0.21 V at ss_cold and recovers only after release.
 
-The rows `hold_int1_cm` and `hold_int2_cm` stand in signoff/pending. A fix needs a common-mode definition for the outputs through the hold that does not load the divider tap, for example joining the first stage's outputs as well, or holding the output sinks off until the first stage has come up.
+The rows `hold_int1_cm` and `hold_int2_cm` stand in signoff/pending. A fix still needs a common-mode definition for int2's outputs through the hold that does not load the divider tap, for example its output sinks held off until its first stage has come up at ss_cold.
