@@ -36,8 +36,8 @@ XRTP1 c1p rtp1 vss rppd w=1u l=38.65u                     ; 2 x 10 kOhm
 XRTP2 rtp1 rtp vss rppd w=1u l=38.65u
 XRTN1 c1n rtn1 vss rppd w=1u l=38.65u
 XRTN2 rtn1 rtn vss rppd w=1u l=38.65u
-XTTP rtp ten vcm vss sg13_lv_nmos w=10u l=0.13u ng=2       ; about 100 Ohm, at the vcm end to keep its gate off C1
-XTTN rtn ten vcm vss sg13_lv_nmos w=10u l=0.13u ng=2
+XTTP rtp ten vcm vss sg13_lv_nmos w=40u l=0.13u ng=8       ; 75 Ohm at tt, 580 at ss_cold; at the vcm end to keep its gate off C1
+XTTN rtn ten vcm vss sg13_lv_nmos w=40u l=0.13u ng=8
 XCW4 rtp vss cparasitic c=5f
 XCW5 rtn vss cparasitic c=5f
 
