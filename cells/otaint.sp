@@ -1,10 +1,14 @@
 .subckt otaint inp inn outp outn fbp fbn vcmref ib pd pdb vdd vss size=5 miller=1
++ tail=4 pair=1 load=1 cmfb=1 sink=7 sense=1 senseres=1
 
 * BIAS INPUT
 * The follower drives the 2 pF gate line, so the bias comes up within the
 * 32-clock hold. From 2.5 uA alone the line took 300 ns, longer than the hold.
 XSB nbd pd ib vdd sg13_lv_pmos w=2u l=0.13u                 ; series switch, PMOS to pass the raised nbd
-XMB nbd nb vss vss sg13_lv_nmos w=1u l=4u m=5              ; reference, 2.5 uA, 0.5 uA a unit
+* The reference is cascoded by a replica of the input pair, so that its drain sits
+* at the tail's voltage. At nbd (0.37 to 0.68 V) the tail ran 3% to 19% low.
+XMBC nbd vcmref nbs vss sg13_lv_nmos w=3u l=1u m=2          ; replica of the pair unit
+XMB nbs nb vss vss sg13_lv_nmos w=1u l=4u m=5              ; reference, 2.5 uA, 0.5 uA a unit
 XMH vdd nbd nb vss sg13_lv_nmos w=4u l=2u                  ; follower onto the gate line, long for a low threshold
 XMHS nb nb vss vss sg13_lv_nmos w=1u l=4u                  ; keeps the follower on, 0.5 uA
 XPB nb pd vss vss sg13_lv_nmos w=0.5u l=0.5u               ; park
@@ -12,21 +16,23 @@ XPBD nbd pd vss vss sg13_lv_nmos w=0.5u l=0.5u             ; park, keeps the fol
 
 * INPUT STAGE
 * Every mirror uses the same 1u/4u unit, because the NMOS threshold moves with finger width.
-XMT tail nb vss vss sg13_lv_nmos w=1u l=4u m={4*size}      ; tail, 2 uA x size
-XM1 xp inp tail vss sg13_lv_nmos w=3u l=1u m={size}        ; weak inversion, 0.3 V of Vgs at ss_cold
-XM2 xn inn tail vss sg13_lv_nmos w=3u l=1u m={size}
+XMT tail nb vss vss sg13_lv_nmos w=1u l=4u m={tail*size}   ; tail, 0.5 uA x tail x size
+XM1 xp inp tail vss sg13_lv_nmos w=3u l=1u m={pair*size}   ; weak inversion, 0.3 V of Vgs at ss_cold
+XM2 xn inn tail vss sg13_lv_nmos w=3u l=1u m={pair*size}
 XM9 d1p vcas xp vss sg13_lv_nmos w=2u l=1u m={size}        ; cascode, the pair alone has an Early voltage near 2 V
 XM10 d1n vcas xn vss sg13_lv_nmos w=2u l=1u m={size}
-XM3 d1p pb vdd vdd sg13_lv_pmos w=1u l=4u m={size}         ; fixed half of the load, long for output resistance
-XM4 d1n pb vdd vdd sg13_lv_pmos w=1u l=4u m={size}
-XM3C d1p da vdd vdd sg13_lv_pmos w=0.3u l=1.2u m={size}    ; CMFB half, small gate keeps the da pole high
-XM4C d1n da vdd vdd sg13_lv_pmos w=0.3u l=1.2u m={size}
+* The fixed part of the load and the CMFB part must add up to half the tail:
+* load + cmfb = tail/2.
+XM3 d1p pb vdd vdd sg13_lv_pmos w=1u l=4u m={load*size}    ; fixed part, long for output resistance
+XM4 d1n pb vdd vdd sg13_lv_pmos w=1u l=4u m={load*size}
+XM3C d1p da vdd vdd sg13_lv_pmos w=0.3u l=1.2u m={cmfb*size} ; CMFB part, small gate keeps the da pole high
+XM4C d1n da vdd vdd sg13_lv_pmos w=0.3u l=1.2u m={cmfb*size}
 
 * OUTPUT STAGE
 XM5 outp d1p vdd vdd sg13_lv_pmos w=2u l=0.5u m={size}     ; short, so its gate stays small against Cc
 XM6 outn d1n vdd vdd sg13_lv_pmos w=2u l=0.5u m={size}
-XM7 outp nb vss vss sg13_lv_nmos w=1u l=4u m={7*size}      ; sink, 3.5 uA x size, limits the sinking current
-XM8 outn nb vss vss sg13_lv_nmos w=1u l=4u m={7*size}
+XM7 outp nb vss vss sg13_lv_nmos w=1u l=4u m={sink*size}   ; sink, 0.5 uA x sink x size, limits the sinking current
+XM8 outn nb vss vss sg13_lv_nmos w=1u l=4u m={sink*size}
 
 * MILLER COMPENSATION
 XRZP d1p zp vss rppd w=1u l={192e-6/size}                  ; 50 kOhm / size, puts the zero near the output pole
@@ -37,28 +43,30 @@ XCBP outp vss cparasitic c=3f                              ; bottom plates
 XCBN outn vss cparasitic c=3f
 
 * COMMON-MODE SENSE
-XRSP fbp scm vss rppd w=0.5u l=785.5u                      ; 400 kOhm, light against R21
-XRSN fbn scm vss rppd w=0.5u l=785.5u
-XCSP fbp scm cap_cmim w=7u l=7u m=2                        ; feed-forward across the sense resistor
-XCSN fbn scm cap_cmim w=7u l=7u m=2
+XRSP fbp scm vss rppd w=0.5u l={785.5u*senseres}           ; 400 kOhm x senseres, light against R21
+XRSN fbn scm vss rppd w=0.5u l={785.5u*senseres}
+XCSP fbp scm cap_cmim w=7u l={7u*sense} m=2                ; feed-forward across the sense resistor, 147 fF x sense
+XCSN fbn scm cap_cmim w=7u l={7u*sense} m=2
 XCSB scm vss cparasitic c=3f
 
 * COMMON-MODE AMPLIFIER
-XMCT ctail nb vss vss sg13_lv_nmos w=1u l=4u m={2*size}    ; 1 uA x size
-XMCA da scm ctail vss sg13_lv_nmos w=1u l=1u m={size}
-XMCB db vcmref ctail vss sg13_lv_nmos w=1u l=1u m={size}
+XMCT ctail nb vss vss sg13_lv_nmos w=1u l=4u m={2*cmfb*size} ; 1 uA x cmfb x size
+XMCA da scm ctail vss sg13_lv_nmos w=1u l=1u m={cmfb*size}
+XMCB db vcmref ctail vss sg13_lv_nmos w=1u l=1u m={cmfb*size}
 * The diode legs are switched at the supply side, so that a low da cannot open them.
-XSCA vsa pd vdd vdd sg13_lv_pmos w=1u l=0.13u
-XSCB vsb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMDA da da vsa vdd sg13_lv_pmos w=0.3u l=1.2u m={size}     ; 1:1 to the CMFB half of the load
-XMDB db db vsb vdd sg13_lv_pmos w=0.3u l=1.2u m={size}
+* The switches are wide because their drop is not seen by the load devices they mirror to.
+XSCA vsa pd vdd vdd sg13_lv_pmos w=4u l=0.13u
+XSCB vsb pd vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMDA da da vsa vdd sg13_lv_pmos w=0.3u l=1.2u m={cmfb*size} ; 1:1 to the CMFB part of the load
+XMDB db db vsb vdd sg13_lv_pmos w=0.3u l=1.2u m={cmfb*size}
 
 * CASCODE BIAS
 * pb and vcas run at 4 uA. From 1 uA they needed 250 ns after power-down, and
 * the integrator released from hold with its cascodes off fell into its low
 * common-mode state. Followers would not fit the headroom at ss, 1.08 V.
-XMPN pb nb vss vss sg13_lv_nmos w=1u l=4u m=8              ; 4 uA
-XSPB vsp pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMPNC pb vcmref pbs vss sg13_lv_nmos w=3u l=1u m=2         ; replica cascode, as on the reference
+XMPN pbs nb vss vss sg13_lv_nmos w=1u l=4u m=8             ; 4 uA
+XSPB vsp pd vdd vdd sg13_lv_pmos w=4u l=0.13u              ; wide, at 1 um its drop gave the fixed load 16% too much
 XMPB pb pb vsp vdd sg13_lv_pmos w=1u l=4u m=8              ; 0.5 uA a unit, as in the load
 XMPC vcas pb vsp vdd sg13_lv_pmos w=1u l=4u m=8            ; 4 uA
 XMCD vcas vcas vss vss sg13_lv_nmos w=1u l=10u             ; low W/L, vcas 0.3 V above the pair drain
