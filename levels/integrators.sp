@@ -1,7 +1,10 @@
 * INT1
 * x1p - x1n = -(v2p - v2n)/(s Rin1 Ci1), with Rin1 = 100 kOhm and Ci1 = 0.4 pF
 .subckt int1 v2p v2n vgp vgn x1p x1n fbp fbn vcm ib hold holdb pd pdb vdd vss
-XOTA vgn vgp x1p x1n fbp fbn vcm ib pd pdb vdd vss otaint size=5    ; 52 uA, sinks 17.5 uA a side
+* The OTA must follow a DAC step of 10 uA a side into Ci1 with its virtual ground
+* inside the pair's linear range (2 n UT), so it runs a 30 uA tail and 35 uA sinks.
+XOTA vgn vgp x1p x1n fbp fbn vcm ib pd pdb vdd vss otaint size=5 tail=12 pair=2 load=4 cmfb=2 sink=14
++ sense=0.5 senseres=0.25                                          ; 100 kOhm sense, 74 fF feed-forward
 
 * input resistors
 XRIP1 v2p rip1 vss rppd w=0.5u l=48.96u                 ; 4 x 25 kOhm
@@ -18,6 +21,15 @@ XCIP vgp fbp cap_cmim w=16.3u l=16.3u                   ; 0.40 pF
 XCIN vgn fbn cap_cmim w=16.3u l=16.3u
 XCBP fbp vss cparasitic c=8f
 XCBN fbn vss cparasitic c=8f
+
+* virtual-ground hold capacitor
+* 200 fF across the virtual grounds take the first part of each DAC step while the
+* OTA turns, and halve the overshoot of the virtual ground. Two halves face opposite
+* ways, so each side carries one bottom plate.
+XCVP vgp vgn cap_cmim w=8.15u l=8.15u                   ; 100 fF
+XCVN vgn vgp cap_cmim w=8.15u l=8.15u
+XCVBP vgn vss cparasitic c=2f
+XCVBN vgp vss cparasitic c=2f
 
 * reset on hold
 * Hold is also high in power-down, so the virtual grounds are parked as well.
