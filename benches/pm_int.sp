@@ -126,10 +126,17 @@ let mag1dm = abs(t1dm)
 let mag1cm = abs(t1cm)
 let mag2dm = abs(t2dm)
 let mag2cm = abs(t2cm)
-let ph1dm = 180 + 180/pi * cph(t1dm)
-let ph1cm = 180 + 180/pi * cph(t1cm)
-let ph2dm = 180 + 180/pi * cph(t2dm)
-let ph2cm = 180 + 180/pi * cph(t2cm)
+* Margins from the wrapped phase, folded into -180 to 180 deg. The unwrapped phase
+* picked up a turn at int1's common-mode doublet near 8 MHz (Rin1 and Rdac1 against
+* Ci1), which no crossing is near.
+let ph1dm = 180 + 180/pi * ph(t1dm)
+let ph1cm = 180 + 180/pi * ph(t1cm)
+let ph2dm = 180 + 180/pi * ph(t2dm)
+let ph2cm = 180 + 180/pi * ph(t2cm)
+let ph1dm = ph1dm - 360 * (ph1dm gt 180)
+let ph1cm = ph1cm - 360 * (ph1cm gt 180)
+let ph2dm = ph2dm - 360 * (ph2dm gt 180)
+let ph2cm = ph2cm - 360 * (ph2cm gt 180)
 meas ac ugf1dm when mag1dm = 1 fall = 1
 meas ac ugf1cm when mag1cm = 1 fall = 1
 meas ac ugf2dm when mag2dm = 1 fall = 1
