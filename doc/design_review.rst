@@ -40,7 +40,7 @@ Findings of the first review
        50 uA and int2 at about 30 uA.
      - bench ``int1``, figures ``vg_excursion_mv``, ``iout_peak_ua`` and
        ``iout_headroom_ua`` at x = 0.75
-     - Met: 8.6 uA or more of headroom at every corner (row ``int1_headroom``). The peak demand is 8.2 uA a side at tt. The virtual ground still moves by 130 to 238 mV differential, because the integrator OTA closes its loop at about 45 MHz rather than the planned 100 MHz.
+     - Met: 28.8 uA or more of headroom at every corner (row ``int1_headroom``), and a virtual-ground step of 40.2 mV at tt, 29.2 mV at ss_cold and 57.2 mV at ff_hot (row ``int1_excursion``, limit 70 mV), from the ``int1`` bench on the commit that resized int1. int1 runs a 30 uA tail and 35 uA sinks for it (see doc/notes).
    * - 3
      - A short-channel NMOS pair at 0.5 V input common mode is nearly off at
        ss and -20 C, so the comparator misses its timing.

@@ -27,7 +27,7 @@ The cells are in cells/ (one block a file), the modulator and the top level `fad
 
 ## Results
 
-Unless a row says otherwise, the figures below are from the schematic (transistors with estimated wire loads and bottom-plate loads), not from a layout or a model. They come from one run of `.ci/run` in a clean clone of the commit that added the bench clock's series resistor, on this machine, and the loop rows have not been run again since the core was drawn. The ota1_pm rows come from `signoff sim signoff/adc.toml pm` at each corner with the extracted core and the integrators on the schematic, and core_pm_dm from `signoff run signoff/core.toml`, both on the commit that drew the core. Rows marked open stand in signoff/pending.
+Unless a row says otherwise, the figures below are from the schematic (transistors with estimated wire loads and bottom-plate loads), not from a layout or a model. They come from one run of `.ci/run` in a clean clone of the commit that added the bench clock's series resistor, on this machine, and the loop rows have not been run again since the core was drawn. The int_pm, int1_headroom and int1_excursion rows come from `signoff sim signoff/adc.toml pm_int` and `int1` at each corner on the commit that resized int1, after which the loop rows and the supply row were not run again. By the device currents of the `int1` bench, int1 now draws about 70 uA more than when the supply row read 252 uA. The ota1_pm rows come from `signoff sim signoff/adc.toml pm` at each corner with the extracted core and the integrators on the schematic, and core_pm_dm from `signoff run signoff/core.toml`, both on the commit that drew the core. Rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -38,8 +38,8 @@ Unless a row says otherwise, the figures below are from the schematic (transisto
 | ota1_pm_dm, extracted core | at least 55 deg | 70.8 | 66.9 | 78.9 | met |
 | ota1_pm_cm, extracted core | at least 45 deg | 64.8 | 66.4 | 63.6 | met |
 | core_pm_dm, extracted core alone | at least 55 deg | 70.9 | 66.9 | 79.1 | met |
-| int_pm_dm, worse of int1 and int2 | at least 55 deg | 68.7 | 73.4 | 64.2 | met |
-| int_pm_cm, worse of int1 and int2 | at least 45 deg | 68.1 | 72.7 | 63.0 | met |
+| int_pm_dm, worse of int1 and int2 | at least 55 deg | 67.7 | 65.3 | 64.3 | met |
+| int_pm_cm, worse of int1 and int2 | at least 45 deg | 56.7 | 58.3 | 52.8 | met |
 | supply_current, clocks 49 to 112 | at most 500 uA | 252 | | | met |
 | pd_current, references off, clock running | at most 2 uA | | | 0.74 | met |
 | stf_3m3, sndr, model_agreement, droop, sndr_64 | | | | | open, the model is not built |
@@ -52,8 +52,8 @@ Rows of the design review, from the same run:
 | comp_delay, 1 mV input | at most 3500 ps | 570 | 1238 | 379 |
 | comp_edge_spread, 1 mV against 300 mV | at most 5 ps | 0.05 | 0.1 | 0.05 |
 | clock pin to Rdac1 and Rdac2 leg current (bench comp) | | 704, 1507 ps | 998, 1881 ps | 547, 1276 ps |
-| int1_headroom at x = 0.75 | at least 0 uA | 9.3 | 8.6 | 11.7 |
-| int1 virtual-ground excursion (bench int1) | | 160 mV | 130 mV | 238 mV |
+| int1_headroom at x = 0.75 | at least 0 uA | 30.8 | 32.3 | 28.8 |
+| int1_excursion, virtual-ground step at x = 0.75 | at most 70 mV | 40.2 | 29.2 | 57.2 |
 | inswitch_ron at 0.5 V | at most 300 Ohm | 71 | 173 | 54 |
 | pd_cells, sum of the cells alone | at most 2000 nA | | | 719 |
 | supply_test_current, test mode at 75% | at most 500 uA | 206 | | |
