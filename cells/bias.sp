@@ -12,32 +12,42 @@ XCW1 iref vss cparasitic c=5f
 XCW2 nbn vss cparasitic c=5f
 
 * PMOS REFERENCE LEG
+* Wide mains and cascodes in weak inversion, and a level shift that leaves the
+* mains about 30 mV above saturation, let the outputs reach 0.83 V at ss_cold.
+* ota1's and odac's bias inputs sit near 0.8 V there.
 XMN1 xn1 nbn vss vss sg13_lv_nmos w=2u l=2u               ; sink, 5 uA
 XMNC1 xnc1 iref xn1 vss sg13_lv_nmos w=2u l=0.5u
 XSWP1 pcas pdb xnc1 vss sg13_lv_nmos w=2u l=0.13u         ; leg switch
-XRLEVP pbp pcas vss rppd w=0.5u l=80u b=0                 ; level shift, 40 kOhm at 5 uA
-XMPC0 pbp pcas xp0 vdd sg13_lv_pmos w=4u l=0.5u m=2       ; cascode
-XMP0 xp0 pbp vdd vdd sg13_lv_pmos w=4u l=2u m=2           ; main, 5 uA
+XRLEVP pbp pcas vss rppd w=0.5u l=42u b=0                 ; level shift, 22 kOhm at 5 uA
+XMPC0 pbp pcas xp0 vdd sg13_lv_pmos w=12u l=0.5u m=2      ; cascode
+XMP0 xp0 pbp vdd vdd sg13_lv_pmos w=8u l=1u m=2           ; main, 5 uA
 XUPP pbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u            ; gate park
 XUPC pcas pdb vdd vdd sg13_lv_pmos w=1u l=0.13u           ; gate park
 XCW3 pbp vss cparasitic c=10f
 XCW4 pcas vss cparasitic c=10f
 
-* OUTPUT SOURCES
-XMP1 xp1 pbp vdd vdd sg13_lv_pmos w=4u l=2u m=2           ; ib1, 5 uA
-XMPC1 yp1 pcas xp1 vdd sg13_lv_pmos w=4u l=0.5u m=2
-XSO1 ib1 pd yp1 vdd sg13_lv_pmos w=2u l=0.13u
+* START KICK
+* The kick pulls the gate line most of the way down as pd falls. From the 5 uA
+* leg alone it took about 70 ns at ss_cold, a third of the start-up hold.
+XKICK kick pdb vdd vss sg13g2_inv_1
+XCK pbp kick cap_cmim w=14u l=14u                         ; 0.3 pF
+XCKB kick vss cparasitic c=30f                            ; its bottom plate
 
-XMP2 xp2 pbp vdd vdd sg13_lv_pmos w=4u l=2u               ; ibi1, 2.5 uA
-XMPC2 yp2 pcas xp2 vdd sg13_lv_pmos w=4u l=0.5u
+* OUTPUT SOURCES
+XMP1 xp1 pbp vdd vdd sg13_lv_pmos w=8u l=1u m=2           ; ib1, 5 uA
+XMPC1 yp1 pcas xp1 vdd sg13_lv_pmos w=12u l=0.5u m=2
+XSO1 ib1 pd yp1 vdd sg13_lv_pmos w=4u l=0.13u
+
+XMP2 xp2 pbp vdd vdd sg13_lv_pmos w=8u l=1u               ; ibi1, 2.5 uA
+XMPC2 yp2 pcas xp2 vdd sg13_lv_pmos w=12u l=0.5u
 XSO2 ibi1 pd yp2 vdd sg13_lv_pmos w=2u l=0.13u
 
-XMP3 xp3 pbp vdd vdd sg13_lv_pmos w=4u l=2u               ; ibi2, 2.5 uA
-XMPC3 yp3 pcas xp3 vdd sg13_lv_pmos w=4u l=0.5u
+XMP3 xp3 pbp vdd vdd sg13_lv_pmos w=8u l=1u               ; ibi2, 2.5 uA
+XMPC3 yp3 pcas xp3 vdd sg13_lv_pmos w=12u l=0.5u
 XSO3 ibi2 pd yp3 vdd sg13_lv_pmos w=2u l=0.13u
 
-XMP4 xp4 pbp vdd vdd sg13_lv_pmos w=4u l=2u               ; ibd, 2.5 uA
-XMPC4 yp4 pcas xp4 vdd sg13_lv_pmos w=4u l=0.5u
+XMP4 xp4 pbp vdd vdd sg13_lv_pmos w=8u l=1u               ; ibd, 2.5 uA
+XMPC4 yp4 pcas xp4 vdd sg13_lv_pmos w=12u l=0.5u
 XSO4 ibd pd yp4 vdd sg13_lv_pmos w=2u l=0.13u
 
 * REFERENCE DIVIDER
