@@ -33,6 +33,6 @@ From `make crossed` (`signoff run sweeps/crossed.toml`) on commit 4f5cb82, the e
 | noise | at most 4 nA | 3.29 | 3.79 | 3.21 | 3.24 | 3.20 | 3.93 |
 | odac_ifs | 9.5 to 10.5 uA | 9.95 | 9.86 | 9.80 | 9.87 | 9.83 | 9.91 |
 
-The tightest margins are the integrators' common-mode phase margin at ss_cold_rc_fast (47.7 deg against 45), where the fast passives leave less of Rin1 and Rdac1 against Ci1, and the noise at ff_hot_rc_slow (3.93 nA against 4).
+The tightest margins are the integrators' common-mode phase margin at ss_cold_rc_fast (47.7 deg against 45) and the noise at ff_hot_rc_slow (3.93 nA against 4).
 
 Test mode at ss_cold and ff_hot, the other corners of the test-mode rows, is a loop run and has its own target, `make testmode-corners`.
