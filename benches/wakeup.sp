@@ -13,13 +13,9 @@ vitest itest 0 0
 imixp mix iinp 4.925u
 imixn mix iinn -4.925u
 
-* STEP GUARD
-* Steps may grow to 2 ns through the 5 us of reference lead, which halves the
-* run. Once the clock runs, this source puts a breakpoint every 0.2 ns, the
-* step limit of the other loop runs. Without it a 2 ns limit stopped the run
-* with a timestep too small.
-vguard guard 0 pulse(0 1 {tclkon} 0.2n 0.2n 0 0.4n)
-rguard guard 0 1meg
+* The step limit is 2 ns through the 5 us of reference lead, which halves the
+* run. Once the clock runs, the harness's step guard holds the steps to 0.2 ns.
+* Without the guard a 2 ns limit stopped the run with a timestep too small.
 
 .control
 save clk pd bs
