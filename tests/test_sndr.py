@@ -122,3 +122,14 @@ def test_missing_file_fails(tmp_path):
     result = run_tool(tmp_path / "absent.txt", "--skip", 0, "--record", 2048,
                       "--tone", 9 * RATE / 2048)
     assert result.returncode != 0
+
+
+def test_short_record_with_tone_on_third_bin():
+    # the loop spectrum's own record: 2048 clocks, 187.5 kHz, three periods
+    length, tone = 2048, 187.5e3
+    index = numpy.arange(length)
+    signal = 0.5 * numpy.sin(2 * numpy.pi * tone / RATE * index + 0.3)
+    third = 0.5e-3 * numpy.sin(2 * numpy.pi * 3 * tone / RATE * index)
+    ratio, amplitude = sndr.measure(signal + third, RATE, tone, BAND)
+    assert ratio == pytest.approx(60.0, abs=0.5)
+    assert amplitude == pytest.approx(20 * numpy.log10(0.5), abs=0.1)

@@ -10,7 +10,7 @@ import numpy
 from density import StreamError, bits_after_release, read_trace
 
 LOBE = 2  # Hann main lobe, bins each side of the tone
-LOW_BINS = 3  # DC and the window's own skirt around it
+LOW_BINS = 1  # DC, removed with the mean before the window
 
 
 def spectrum(samples):
@@ -25,7 +25,7 @@ def tone_bin(tone_hz, rate_hz, length):
     nearest = round(cycles)
     if abs(cycles - nearest) > 1e-6:
         raise StreamError(f"tone of {tone_hz:g} Hz is not on a bin of a {length}-sample record")
-    if nearest <= LOW_BINS + LOBE:
+    if nearest - LOBE < LOW_BINS:
         raise StreamError(f"tone of {tone_hz:g} Hz is too close to DC for a {length}-sample record")
     return nearest
 
