@@ -13,14 +13,6 @@ rclk0 clks clk0 1k
 xclkdrv1 clk1 clk0 vddb 0 sg13g2_inv_1
 xclkdrv2 clk clk1 vddb 0 sg13g2_inv_4
 
-* STEP GUARD
-* A breakpoint every 0.2 ns once the clock runs, and each one restarts the
-* integration at first order. Long runs without it stopped with a timestep
-* too small just after a rising clock edge (see doc/notes on the bench clock).
-* It also lets a deck raise its step limit through a power-down lead.
-vguard guard 0 pulse(0 1 {tclkon} 0.2n 0.2n 0 0.4n)
-rguard guard 0 1meg
-
 * POWER-DOWN AND TEST PINS
 vpd0 pd0 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
 xpddrv pd pd0 vddb 0 sg13g2_buf_2

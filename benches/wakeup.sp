@@ -2,7 +2,10 @@ wake-up from power-down at half full scale
 .include $ROOT/levels/integrators.sp
 .include $ROOT/levels/modulator.sp
 .include $ROOT/levels/fadc.sp
-.param tclk=7.8125n refinit=0 tref=0 trel={660*tclk} tclkon={652*tclk} testlevel=0
+* The run starts from the converged power-down state with the references on,
+* and pd falls after eight clocks. The bench hold keeps the 5 us reference lead
+* of the port table at every corner.
+.param tclk=7.8125n refinit=1 tref=0 trel={8*tclk} tclkon=0 testlevel=0
 .include $ROOT/benches/harness.sp
 
 vdd vdd 0 {vdd}
@@ -13,13 +16,9 @@ vitest itest 0 0
 imixp mix iinp 4.925u
 imixn mix iinn -4.925u
 
-* The step limit is 2 ns through the 5 us of reference lead, which halves the
-* run. Once the clock runs, the harness's step guard holds the steps to 0.2 ns.
-* Without the guard a 2 ns limit stopped the run with a timestep too small.
-
 .control
 save clk pd bs
-tran 0.2n 6.67u 5.05u 2n
+tran 0.2n 1.58u
 set wr_singlescale
 set wr_vecnames
 let clk = v(clk)
