@@ -10,4 +10,6 @@ On a short loop deck (release after 80 clocks, 3 us) that stopped after 1.7 CPU-
 - A step limit of 0.1 ns finished, but costs more than the pulse source.
 - The pulse source with 100 ps edges through 1 kOhm finished in 13.6 CPU-minutes.
 
-So the bench clock is the pulse source again, at the default tolerances. Its breakpoints put a time point on every clock edge. The two earlier failures with this source happened about 0.4 to 0.9 ns after a rising edge, where the comparator regenerates, and are not understood. A run that stops still gives no figure and fails its row.
+So the bench clock is the pulse source again, at the default tolerances. A transistor spectrum run at tt (2300 clocks) still stopped with it at 7.84 us, 0.7 ns after a rising edge, and a rerun of the same deck stopped at the same instant, so the failure repeats exactly. The same deck with the 1 kOhm source driving the converter's clock pin directly, without the two bench inverters, stopped at 6.94 us at that pin, so the inverters are not the cause.
+
+A step guard was also tried: a source with a breakpoint every 0.2 ns once the clock runs, which let the wake-up bench take 2 ns steps through its 5 us of reference lead. One wake-up run at tt finished with it, in about half the time, but in the next whole run four of the eight wake-up runs (ss_cold and three mismatch samples) stopped at a rising clock edge. The guard was dropped, and wake-up now starts from the converged power-down state like the other loop runs. Its breakpoints put a time point on every clock edge. The two earlier failures with this source happened about 0.4 to 0.9 ns after a rising edge, where the comparator regenerates, and are not understood. A run that stops still gives no figure and fails its row.
