@@ -6,9 +6,9 @@ They worked concrete cases through it by hand and reported only faults they
 could show. A second reading of the plan added two cases on power-down and
 test mode. Each finding below carries the failing case, its severity, the fix,
 the bench or run that covers it in this project, and what that run prints now.
-Figures are from the schematic (transistor level, estimated wire loads), all
-from the run of ``.ci/run`` in a clean clone that the README's results table
-names.
+Figures in the first two tables are from the first cut's run of ``.ci/run``
+on the schematic, except where a cell names a later run. The third table names
+its run.
 
 Findings of the first review
 ----------------------------
@@ -78,7 +78,7 @@ Findings of the first review
      - A 32-clock hold after pd falls keeps C1 parked, the integrators
        shorted, the comparator reset and odac away from C1.
      - rows ``wakeup`` and ``wakeup_mismatch``
-     - Met at every corner: 0.016 at tt and ss_cold, 0.031 at ff_hot, and 0 to 0.016 in four of the five mismatch samples. Sample 5 stopped with a timestep too small in the bench clock source and stands in signoff/pending.
+     - Met at every corner and in every sample in the run on commit ff671cf: 0, 0.016 and 0.016 at tt, ss_cold and ff_hot, and 0 to 0.016 in the five mismatch samples. Wake-up now starts from the converged power-down state, and the bench ``hold`` keeps the 5 us reference lead.
    * - 8
      - A plain clock gate passes a runt pulse, and a late ``test`` lands in
        the flops' recovery window.
@@ -103,7 +103,7 @@ Findings of the first review
      - medium
      - The density's full scale is 1, so the limit is 0.05 in density.
      - rows ``wakeup``, ``convert`` and ``blocker`` print density errors
-     - The rows print density errors. Wake-up reads 0.016 to 0.031, blocker 0 at tt. Convert reads 0.016 at tt and 0.031 at ss_cold. Its run at ff_hot stopped in the simulator and stands in signoff/pending.
+     - The rows print density errors. In the run on commit ff671cf wake-up reads 0 to 0.016 and blocker 0.016 at tt. Convert reads 0.016 at tt and ff_hot, and its run at ss_cold stopped in the simulator and stands in signoff/pending.
 
 Cases of the second reading
 ---------------------------
@@ -141,12 +141,14 @@ Cases of the second reading
        5 us before pd falls, test mode (bench ``supply_test``) included
      - Fixed. The loop benches run with this lead, and wake-up is met at every corner. The co-simulation is not built yet.
 
-Cases found on the first cut
-----------------------------
+Review of the first cut
+-----------------------
 
-Two faults were found in runs of the first cut and were reviewed as changes of
-the architecture. Figures are from single-bench runs of the schematic, as the
-README's table of the start-up hold and test mode states.
+Runs of the first cut found the cases below. Each fix that changed the
+architecture (cases 13 and 14) was reviewed by a reviewer who had no part in it,
+who worked concrete cases through the change and reported case 22. Unless a
+row names another run, figures are from the run of ``.ci/run`` in a clean clone of commit ff671cf that the README's results table names, with the core extracted and every
+other block on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -159,24 +161,6 @@ README's table of the start-up hold and test mode states.
      - Covered by
      - Result now
    * - 13
-     - In hold each integrator's output was shorted to its own virtual ground
-       and parked on its CMFB reference, so the CMFB had no authority and the
-       output stage's imbalance (4 to 30 uA) was drawn from the vcm and vcm65
-       taps. At the end of the hold vcm read 0.27 V and C1 0.28 V at tt, and
-       C1 0.31 V at ss_cold, where ota1 enters its low state in normal mode
-       too. Wake-up was met only because the mixer pulled C1 back in about
-       360 ns.
-     - high
-     - The integrators are reset differentially: in hold one gate joins the
-       two virtual grounds and another the two outputs. Their inputs are parked
-       on the references in power-down only. Nothing in hold draws on vcm, so
-       the C1 park stays on it.
-     - bench ``hold``, rows ``hold_vcm``, ``hold_c1_cm`` and ``hold_v2_cm``
-       (0.47 to 0.53 V at every corner), and row ``wakeup``
-     - Met: vcm, C1 and V2 read 0.493, 0.493 and 0.513 V at tt, 0.486, 0.486
-       and 0.495 V at ss_cold, 0.494, 0.494 and 0.497 V at ff_hot. Wake-up at
-       tt reads 0.016 (47 of 64).
-   * - 14
      - In test mode the input switches are open and only R1 and R2 held C1's
        common mode. ota1 with its network has a second stable state with C1
        and both outputs near vss, and the loop sat at density 1 at 75% of the
@@ -186,10 +170,106 @@ README's table of the start-up hold and test mode states.
        vcm through a switch closed by the test enable. The test-mode transfer
        is then the normal one, with a full scale of 19.7 uA, and the tester
        currents are 4.925 and 14.775 uA. The switches are open in power-down
-       and in normal mode, and add no supply current.
-     - bench ``c1_recovery`` (low start in test mode, every corner) and bench
-       ``supply_test`` (25% then 75% in one run, rows ``test_density`` and
-       ``supply_test_current``)
-     - Met: from the low start C1 returns to 0.496, 0.492 and 0.497 V at tt,
-       ss_cold and ff_hot, against 0.027 V at tt without the termination. Test
-       mode gives densities of 0.609 and 0.875 at tt (error 0.016).
+       and in normal mode. The review found the switch at 1.7 kOhm at ss_cold
+       against the 100 Ohm its comment gave, and it was made four times wider
+       (75 Ohm at tt, 580 Ohm at ss_cold).
+     - bench ``supply_test`` (25% then 75% in one run, rows ``test_density``
+       and ``supply_test_current`` at tt), bench ``c1_recovery`` (a low start
+       in test mode, every corner), and ``make testmode-corners`` outside CI
+     - Met at tt: densities 0.625 and 0.875, error 0 (row ``test_density``), 341 uA in test mode. C1 returns to 0.496, 0.492 and 0.497 V from the low start. Outside CI (``make testmode-corners``, ff671cf) ff_hot gives 0, but ss_cold gives 0.078 (0.578 and 0.953), which misses the 0.05 of the typical row; the cause is not found.
+   * - 14
+     - In hold each integrator's output was shorted to its own virtual ground
+       and parked on its CMFB reference, so the CMFB had no authority and the
+       output stage's imbalance (4 to 30 uA) was drawn from the vcm and vcm65
+       taps. At the end of the hold vcm read 0.27 V and C1 0.28 V at tt.
+     - high
+     - The integrators are reset differentially: in hold one gate joins the
+       two virtual grounds and another the two outputs. Their inputs are
+       parked on the references in power-down only.
+     - bench ``hold``, rows ``hold_vcm``, ``hold_c1_cm`` and ``hold_v2_cm``
+       (0.47 to 0.53 V at every corner)
+     - vcm and C1 read 0.494, 0.488 and 0.491 V at the end of the hold at tt, ss_cold and ff_hot (met). V2 reads 0.531, 0.539 and 0.477 V, over its band at tt and ss_cold, and stands in signoff/pending. It read 0.513 V at tt before the resized int1 and the new outer DAC were merged.
+   * - 15
+     - Third harmonic in the loop: at ff_hot a -6 dBFS 187.5 kHz tone gave
+       52.6 dB of signal to quantization noise and distortion in 1 MHz (H3
+       -54.6 dBc). int1's virtual ground stepped 130 to 238 mV at each DAC
+       step, because its pair slewed: the output must ramp about 22 V/us a
+       side, which needs 4.8 uA into the Miller capacitor against 4.5 uA of
+       tail current a side.
+     - high
+     - int1's OTA runs a 30 uA tail on a pair twice as wide, 35 uA sinks and
+       a 100 kOhm common-mode sense, and 200 fF across its virtual grounds
+       take the first part of each step. int1 now draws about 130 uA.
+     - bench ``int1``, row ``int1_excursion`` (70 mV, 2 n UT, at every
+       corner), and ``make sndr-transistor`` outside CI
+     - Row ``int1_excursion`` met: 40.2, 29.2 and 57.2 mV, and 28.7 to 59.4 mV at the six crossed corners (doc/crossed_corners.md). The loop spectrum with the first-cut int1 read 51.9 dB at ff_hot (commit c1f04b7). It has not been run with the resized int1, and the run at tt stopped in the simulator.
+   * - 16
+     - CI took 250 CPU-minutes on 8 cores, more than a 2-core machine can
+       finish in 120 minutes.
+     - high
+     - Every loop run except wake-up starts from the converged power-down
+       state with the references on, prints vcm and C1 from that state, and
+       releases pd after eight clocks. Wake-up keeps its 5 us of reference
+       lead at a 2 ns step limit, with a breakpoint every 0.2 ns once the
+       clock runs. Test mode carries both windows in one run, and its other
+       corners run outside CI. No device was cut: clkgen's counter still uses
+       six kit flops.
+     - the CI run itself
+     - 234 CPU-minutes and 41 minutes on 8 cores, still over the 200 CPU-minutes that a 2-core machine can finish in 120 minutes. Wake-up no longer runs the 5 us lead (the bench ``hold`` keeps it at every corner). Convert at ss_cold stopped in the simulator (doc/notes on the bench clock) and stands in signoff/pending.
+   * - 17
+     - odac's 4:1 source mirror multiplied the bias chain's noise, and .noise
+       gave 8.3 nA from 10 kHz to 1 MHz at ss_cold, most of it from odac.
+     - medium
+     - The source runs 1:1 from a 10 uA PMOS diode behind a 20 MOhm, 1.8 pF
+       gate filter, which is bypassed in hold. A follower drives the NMOS
+       line, and the mirrors run at low gm/I.
+     - bench ``noise`` (row ``noise``, 4 nA, every corner, an estimate from
+       .noise) and bench ``odacstart`` (row ``odac_start``, 3%)
+     - Met: 3.48, 3.30 and 3.78 nA, and 3.20 to 3.93 nA at the crossed corners. IFS is back within 1.14, 0.81 and 2.39% of its settled value at the end of the hold. Bias and odac draw about 10 uA more.
+   * - 18
+     - pm and pm_int took their AC analysis from ngspice's transient
+       fallback, so the margins could belong to another state.
+     - medium
+     - The decks allow 1000 iterations of gmin stepping, which then converges.
+       They print each OTA's output common mode from that operating point.
+     - rows ``ota1_out_cm`` (25 mV), ``int1_out_cm`` and ``int2_out_cm`` (50
+       mV), at every corner
+     - Met: the operating points converge by gmin stepping at every corner. ota1 sits 9.8, 8.1 and 6.7 mV from vcm, int1 11.4, 12.6 and 10.2 mV, int2 14.2, 15.8 and 12.8 mV (35 to 43 mV before int1's bias fix).
+   * - 19
+     - ``make test`` stopped at "No module named pytest" in a clean clone with
+       an empty HOME.
+     - medium
+     - The Makefile builds build/venv with what the tests use, and .ci/run
+       calls plain ``make test``.
+     - the CI run, with an empty HOME
+     - Met: the run passed its Python tests with an empty HOME.
+   * - 20
+     - Bias mirrors ran at unequal drain voltages: ota1's tail gave 16.5 uA of
+       20 uA at ss_cold, bias XMPC1 and odac's input cascodes were in triode.
+     - low
+     - otaint's reference and its pb leg have replica cascodes. The bias cell's
+       PMOS mains are 8u/1u with 12u/0.5u cascodes (XMPC1 has 20 mV of margin
+       at ss_cold), and odac's cascodes were resized with its redesign. ota1's
+       reference is unchanged, because ota1 is drawn.
+     - benches ``pm_int``, ``noise`` and ``odac``
+     - Partly: the integrators' output common modes moved from 35 to 43 mV off their references to 10 to 16 mV. ota1's tail is unchanged and stays open with the drawn core.
+   * - 21
+     - The comp bench's clock was a hand-typed PWL of 120 lines.
+     - low
+     - Two pulse sources in the deck, and a repeating PWL for the input.
+     - bench ``comp``
+     - Met, unchanged: 570 ps at tt with the new clock as with the PWL.
+   * - 22
+     - Found by the review of cases 13 and 14: with the differential reset an
+       integrator has no differential feedback through the hold. int2's output
+       sinks come up before its first stage after pd falls, Cz pulls its
+       virtual grounds down, and its joined outputs sit near vss at the end of
+       the hold. int1's first stage rails on the moddac legs' current through
+       the reset gate.
+     - medium
+     - Open. A park of the virtual grounds for the first 16 clocks, and a gate
+       joining the first-stage outputs, were tried and do not hold at every
+       corner (doc/notes).
+     - bench ``inthold``, rows ``hold_int1_cm`` and ``hold_int2_cm`` (50 mV
+       at the end of the hold, every corner)
+     - Open: int1 26, 498 and 25 mV and int2 47, 643 and 17 mV from their references at tt, ss_cold and ff_hot (rows ``hold_int1_cm`` and ``hold_int2_cm`` in signoff/pending). Wake-up is met at every corner and in every sample all the same.
