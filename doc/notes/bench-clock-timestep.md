@@ -13,3 +13,5 @@ On a short loop deck (release after 80 clocks, 3 us) that stopped after 1.7 CPU-
 So the bench clock is the pulse source again, at the default tolerances. A transistor spectrum run at tt (2300 clocks) still stopped with it at 7.84 us, 0.7 ns after a rising edge, and a rerun of the same deck stopped at the same instant, so the failure repeats exactly. The same deck with the 1 kOhm source driving the converter's clock pin directly, without the two bench inverters, stopped at 6.94 us at that pin, so the inverters are not the cause.
 
 A step guard was also tried: a source with a breakpoint every 0.2 ns once the clock runs, which let the wake-up bench take 2 ns steps through its 5 us of reference lead. One wake-up run at tt finished with it, in about half the time, but in the next whole run four of the eight wake-up runs (ss_cold and three mismatch samples) stopped at a rising clock edge. The guard was dropped, and wake-up now starts from the converged power-down state like the other loop runs. Its breakpoints put a time point on every clock edge. The two earlier failures with this source happened about 0.4 to 0.9 ns after a rising edge, where the comparator regenerates, and are not understood. A run that stops still gives no figure and fails its row.
+
+In the whole run on commit ff671cf every wake-up run and mismatch sample finished from the converged start, but `convert` at ss_cold stopped at 3.224 us, 0.7 ns after a rising edge, with the same message at node clk1. It stands in signoff/pending. The cause is still open, and the cheap cures tried so far either failed or cost twice the CPU time.
