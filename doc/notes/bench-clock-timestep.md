@@ -14,4 +14,4 @@ So the bench clock is the pulse source again, at the default tolerances. A trans
 
 A step guard was also tried: a source with a breakpoint every 0.2 ns once the clock runs, which let the wake-up bench take 2 ns steps through its 5 us of reference lead. One wake-up run at tt finished with it, in about half the time, but in the next whole run four of the eight wake-up runs (ss_cold and three mismatch samples) stopped at a rising clock edge. The guard was dropped, and wake-up now starts from the converged power-down state like the other loop runs. Its breakpoints put a time point on every clock edge. The two earlier failures with this source happened about 0.4 to 0.9 ns after a rising edge, where the comparator regenerates, and are not understood. A run that stops still gives no figure and fails its row.
 
-In the whole run on commit ff671cf every wake-up run and mismatch sample finished from the converged start, but `convert` at ss_cold stopped at 3.224 us, 0.7 ns after a rising edge, with the same message at node clk1. It stands in signoff/pending. The cause is still open, and the cheap cures tried so far either failed or cost twice the CPU time.
+In the whole run on commit ff671cf every wake-up run and mismatch sample finished from the converged start, but `convert` at ss_cold stopped at 3.224 us, 1.5 ns after a rising edge, with the same message at node clk1. It stands in signoff/pending. The cause is still open, and the cheap cures tried so far either failed or cost twice the CPU time.
