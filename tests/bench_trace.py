@@ -1,5 +1,9 @@
 """Traces of the form that the loop benches write, for the tools' tests."""
 
+import subprocess
+import sys
+from pathlib import Path
+
 PERIOD = 7.8125e-9
 VDD = 1.2
 
@@ -31,3 +35,15 @@ def write_trace(path, bits, release=20e-9, clocks_before=3):
         lines.append(f"{instant:.6e} {clk:.4f} {pd:.4f} {current * VDD:.4f}")
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def run_tool(name, *args):
+    """Run tools/NAME.py as a command, the way the benches' post lines do."""
+    tool = Path(__file__).resolve().parents[1] / "tools" / f"{name}.py"
+    return subprocess.run([sys.executable, str(tool), *map(str, args)],
+                          capture_output=True, text=True)
+
+
+def figures(output):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in output.splitlines() if "=" in line)}

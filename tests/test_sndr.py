@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import sndr  # noqa: E402
-from bench_trace import write_trace  # noqa: E402
+from bench_trace import figures, run_tool, write_trace  # noqa: E402
 from density import StreamError  # noqa: E402
 
 RATE = 128e6
@@ -75,22 +74,12 @@ def first_order_bits(amplitude, cycles, length):
     return bits
 
 
-def run_tool(*args):
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "sndr.py"), *map(str, args)],
-                          capture_output=True, text=True)
-
-
-def figures(output):
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in output.splitlines() if "=" in line)}
-
-
 def test_trace_gives_the_same_figures_as_its_bits(tmp_path):
     length, cycles, skip = 2048, 9, 64
     bits = first_order_bits(0.5, cycles, skip + length)
     trace = write_trace(tmp_path / "run.txt", bits)
     tone = cycles * RATE / length
-    result = run_tool(trace, "--skip", skip, "--record", length, "--tone", tone)
+    result = run_tool("sndr", trace, "--skip", skip, "--record", length, "--tone", tone)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     record = 2.0 * numpy.array(bits[skip:]) - 1.0
@@ -102,7 +91,7 @@ def test_trace_gives_the_same_figures_as_its_bits(tmp_path):
 
 def test_short_stream_is_refused(tmp_path):
     trace = write_trace(tmp_path / "run.txt", [1, 0] * 600)
-    result = run_tool(trace, "--skip", 64, "--record", 2048, "--tone", 9 * RATE / 2048)
+    result = run_tool("sndr", trace, "--skip", 64, "--record", 2048, "--tone", 9 * RATE / 2048)
     assert result.returncode != 0
     assert "sndr_db" not in result.stdout
     assert "record needs 2112" in result.stderr
@@ -113,13 +102,13 @@ def test_garbled_file_fails(tmp_path):
     lines = trace.read_text().splitlines()
     lines[700] = lines[700].replace(" ", " nan", 1)
     trace.write_text("\n".join(lines) + "\n")
-    result = run_tool(trace, "--skip", 64, "--record", 2048, "--tone", 9 * RATE / 2048)
+    result = run_tool("sndr", trace, "--skip", 64, "--record", 2048, "--tone", 9 * RATE / 2048)
     assert result.returncode != 0
     assert "sndr_db" not in result.stdout
 
 
 def test_missing_file_fails(tmp_path):
-    result = run_tool(tmp_path / "absent.txt", "--skip", 0, "--record", 2048,
+    result = run_tool("sndr", tmp_path / "absent.txt", "--skip", 0, "--record", 2048,
                       "--tone", 9 * RATE / 2048)
     assert result.returncode != 0
 
