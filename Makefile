@@ -1,4 +1,5 @@
-PYTHON ?= build/venv/bin/python
+VENV := build/venv/bin/python
+PYTHON ?= $(VENV)
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
@@ -21,7 +22,7 @@ crossed: layout
 	signoff run sweeps/crossed.toml
 
 # LOOP SPECTRUM ON TRANSISTORS, OUTSIDE CI
-sndr-transistor: $(PYTHON) layout
+sndr-transistor: $(VENV) layout
 	signoff sim sweeps/long.toml sndr --corner $(CORNER) --out build/sndr-$(CORNER)
 
 # TEST MODE AT SS_COLD AND FF_HOT, OUTSIDE CI
@@ -29,7 +30,7 @@ testmode-corners: layout
 	signoff sim sweeps/long.toml supply_test --corner ss_cold,ff_hot --out build/testmode-corners
 
 # PYTHON ENVIRONMENT
-build/venv/bin/python:
+$(VENV):
 	python3 -m venv build/venv
 	build/venv/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy
 
@@ -46,7 +47,7 @@ build/gds/core.gds: layout/core.tcl layout/extblock.py
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest: $(PYTHON)
+pytest: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
