@@ -39,13 +39,23 @@ XINT2 x1p x1n vg2p vg2n x2p x2n x2p x2n vcm65 ibi2 hold holdb pd pdb vdd vss int
 CCMPP x2p 0 20f
 CCMPN x2n 0 20f
 
+* OTA1 TAIL CURRENTS
+* The extracted core renumbers its devices, so their currents can't be read.
+* Replicas of the tail and the CMFB tail are driven to the cell's own gate and
+* drain voltages by controlled sources, which load nothing.
+ERNB rnb vss xcore.xota.nb vss 1
+ERT rtail vss xcore.xota.tail vss 1
+ERCT rctail vss xcore.xota.ctail vss 1
+XRT rtail rnb vss vss sg13_lv_nmos w=2u l=4u m=8
+XRCT rctail rnb vss vss sg13_lv_nmos w=2u l=4u m=4
+
 * The rppd models' near-zero currents need more than 100 iterations in gmin
 * stepping. With the default the operating point fell back to a transient one.
 .option itl1=1000
 
 .control
 set num_threads=1
-save op on fbp fbn vcm vprp#branch vprn#branch
+save op on fbp fbn vcm vprp#branch vprn#branch rctail ert#branch erct#branch @n.xrct.nsg13_lv_nmos[vdss]
 
 * OUTPUT COMMON MODE
 op
@@ -53,6 +63,15 @@ let cmout = (v(op) + v(on)) / 2
 let cmerr = 1000 * abs(cmout - v(vcm))
 echo "out_cm_v = $&cmout"
 echo "out_cm_error_mv = $&cmerr"
+
+* TAIL CURRENTS
+* The margin is the CMFB tail's drain voltage less the model's vdss, negative in triode.
+let tailua = -1e6 * ert#branch
+let ctailua = -1e6 * erct#branch
+let ctailsat = 1000 * (v(rctail) - @n.xrct.nsg13_lv_nmos[vdss])
+echo "ota1_tail_ua = $&tailua"
+echo "ota1_cmfb_tail_ua = $&ctailua"
+echo "ota1_cmfb_tail_vds_margin_mv = $&ctailsat"
 
 * differential: voltage, then current injection
 alter @vprp[acmag] = 0.5
