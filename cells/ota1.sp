@@ -4,7 +4,10 @@
 * The follower drives the gate line, so the bias comes up within the
 * 32-clock hold.
 XSB nbd pd ib vdd sg13_lv_pmos w=2u l=0.13u                 ; series switch, PMOS to pass the raised nbd
-XMB nbd nb vss vss sg13_lv_nmos w=2u l=4u m=2              ; reference, 5 uA, 2.5 uA a unit
+* The reference is cascoded by a replica of the input pair, so that its drain sits
+* at the tail's voltage. At nbd (0.55 to 0.81 V) the tail ran 6% to 16% low.
+XMBC nbd vcm nbs vss sg13_lv_nmos w=10u l=2u ng=2 m=2      ; four pair units at 5 uA, the pair's current density
+XMB nbs nb vss vss sg13_lv_nmos w=2u l=4u m=2              ; reference, 5 uA, 2.5 uA a unit
 XMH vdd nbd nb vss sg13_lv_nmos w=4u l=2u                  ; follower onto the gate line, long for a low threshold
 XMHS nb nb vss vss sg13_lv_nmos w=2u l=4u                  ; keeps the follower on, 2.5 uA
 XPB nb pd vss vss sg13_lv_nmos w=0.5u l=0.5u               ; park
@@ -52,7 +55,8 @@ XMDA da da vsa vdd sg13_lv_pmos w=0.3u l=1.2u m=2          ; 5 uA, 1:1 to the CM
 XMDB db db vsb vdd sg13_lv_pmos w=0.3u l=1.2u m=2
 
 * CASCODE BIAS
-XMPN pb nb vss vss sg13_lv_nmos w=2u l=4u                  ; 2.5 uA
+XMPNC pb vcm pbs vss sg13_lv_nmos w=10u l=2u ng=2         ; replica cascode, two pair units at 2.5 uA
+XMPN pbs nb vss vss sg13_lv_nmos w=2u l=4u                 ; 2.5 uA
 XSPB vsp pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMPB pb pb vsp vdd sg13_lv_pmos w=1u l=4u                  ; 2.5 uA a unit, as in the load
 XMPC vcas pb vsp vdd sg13_lv_pmos w=1u l=4u                ; 2.5 uA

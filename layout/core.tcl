@@ -206,10 +206,10 @@ row nmos [concat [list $nbunit_d $m8 $m7 $vss_tap] [abba 1 $m7 $m8] [list $vss_t
 
 # Tail, reference and bias mirrors on nb
 set mt [mos nmos 2 4 tail nb vss]
-set mb [mos nmos 2 4 nbd nb vss]
+set mb [mos nmos 2 4 nbs nb vss]
 row nmos [list \
     $nbunit_d $mt $mt $mt $mt $vss_tap \
-    $mb [mos nmos 2 4 nb nb vss] [mos nmos 2 4 pb nb vss] $mb $vss_tap \
+    $mb [mos nmos 2 4 nb nb vss] [mos nmos 2 4 pbs nb vss] $mb $vss_tap \
     $mt $mt $mt $mt $nbunit_d]
 
 # Bias follower, cascode diode and the NMOS park switches
@@ -219,12 +219,14 @@ row nmos [list \
     [mos nmos 0.5 0.13 vcas pd vss] \
     [mos nmos 1 0.13 outp pd vcm] [mos nmos 1 0.13 outn pd vcm]]
 
-# Input pair
+# Input pair, with the replica cascodes of the bias legs split between its ends
 set m1 [mos nmos 5 2 xp vgn tail]
 set m2 [mos nmos 5 2 xn vgp tail]
+set mbc [mos nmos 5 2 nbd vcm nbs]
+set mpnc [mos nmos 5 2 pb vcm pbs]
 row nmos [list \
-    [mos nmos 5 2 vss vss vss] $m1 $m2 $m2 $m1 $vss_tap $m1 $m2 $m2 $m1 $vss_tap \
-    $m1 $m2 $m2 $m1 $vss_tap $m1 $m2 $m2 $m1 [mos nmos 5 2 vss vss vss]]
+    [mos nmos 5 2 vss vss vss] $mbc $mpnc $mbc $m1 $m2 $m2 $m1 $vss_tap $m1 $m2 $m2 $m1 $vss_tap \
+    $m1 $m2 $m2 $m1 $vss_tap $m1 $m2 $m2 $m1 $mbc $mpnc $mbc [mos nmos 5 2 vss vss vss]]
 
 # Cascodes
 set m9 [mos nmos 5 1 d1p vcas xp]
