@@ -15,3 +15,15 @@ So the bench clock is the pulse source again, at the default tolerances. A trans
 A step guard was also tried: a source with a breakpoint every 0.2 ns once the clock runs, which let the wake-up bench take 2 ns steps through its 5 us of reference lead. One wake-up run at tt finished with it, in about half the time, but in the next whole run four of the eight wake-up runs (ss_cold and three mismatch samples) stopped at a rising clock edge. The guard was dropped, and wake-up now starts from the converged power-down state like the other loop runs. Its breakpoints put a time point on every clock edge. The two earlier failures with this source happened about 0.4 to 0.9 ns after a rising edge, where the comparator regenerates, and are not understood. A run that stops still gives no figure and fails its row.
 
 In the whole run on commit ff671cf every wake-up run and mismatch sample finished from the converged start, but `convert` at ss_cold stopped at 3.224 us, 1.5 ns after a rising edge, with the same message at node clk1. It stands in signoff/pending. The cause is still open, and the cheap cures tried so far either failed or cost twice the CPU time.
+
+## Fix: a small capacitance on every node
+
+The stop at ss_cold repeats exactly, so we ran the same `convert` deck at ss_cold three times with one simulator option changed each time (commit e87f3fc):
+
+| Option added to method=gear | Result | CPU time |
+|---|---|---|
+| sparse (Sparse 1.3 instead of KLU) | stopped at 3.22412 us, the same instant | 24.1 min |
+| trtol=1 (smaller steps from the truncation error) | finished, density error 0.031 (0.234, 0.516, 0.781) | 45.7 min |
+| cshunt=1e-16 | finished, density error 0.031 (0.234, 0.531, 0.766) | 26.8 min |
+
+The solver is therefore not the cause. With cshunt every node, the devices' internal nodes included, has 0.1 fF to ground, and the run goes through the instant where it stopped at normal steps. 0.1 fF is below the smallest wire load in the schematics (0.5 fF), so the circuit is not changed in any way that matters, and the run costs no more. Every configuration now sets `cshunt=1e-16` beside `method=gear`. Which node lacked the capacitance was not found.
