@@ -29,7 +29,7 @@ vmix mix 0 0
 xbias iref vref vcm vcm65 ib1 ibi1 ibi2 ibd pd pdb vdd_bias 0 bias
 xota1 mix mix o1p o1n o1p o1n vcm ib1 pd pdb vdd_ota1 0 ota1
 xcore c1p c1n o2p o2n o2p o2n vcm ib1b pd pdb vdd_core 0 core
-xint o3p o3n o4p o4n o4p o4n vcm ibi1 pd pdb vdd_int 0 otaint size=5
+xint o3p o3n o4p o4n o4p o4n vcm ibi1 pb4 hold holdb pd pdb vdd_int 0 otaint size=5
 xodac q qb hold holdb c1n c1p ibd pd pdb vdd_odac 0 odac
 xmoddac q qb vref d1p d1n d2p d2n d3p d3n pd pdb vdd_moddac 0 moddac
 xcomp mix mix clkc holdb cq cqb vdd_comp 0 comp

@@ -1,4 +1,4 @@
-.subckt otaint inp inn outp outn fbp fbn vcmref ib pd pdb vdd vss size=5 miller=1
+.subckt otaint inp inn outp outn fbp fbn vcmref ib pb hold holdb pd pdb vdd vss size=5 miller=1
 + tail=4 pair=1 load=1 cmfb=1 sink=7 sense=1 senseres=1
 
 * BIAS INPUT
@@ -31,8 +31,14 @@ XM4C d1n da vdd vdd sg13_lv_pmos w=0.3u l=1.2u m={cmfb*size}
 * OUTPUT STAGE
 XM5 outp d1p vdd vdd sg13_lv_pmos w=2u l=0.5u m={size}     ; short, so its gate stays small against Cc
 XM6 outn d1n vdd vdd sg13_lv_pmos w=2u l=0.5u m={size}
-XM7 outp nb vss vss sg13_lv_nmos w=1u l=4u m={sink*size}   ; sink, 0.5 uA x sink x size, limits the sinking current
-XM8 outn nb vss vss sg13_lv_nmos w=1u l=4u m={sink*size}
+XM7 outp nbsink vss vss sg13_lv_nmos w=1u l=4u m={sink*size} ; sink, 0.5 uA x sink x size, limits the sinking current
+XM8 outn nbsink vss vss sg13_lv_nmos w=1u l=4u m={sink*size}
+* The sinks take the gate line through a resistor, so that after power-down they
+* come up behind the tail. When they came up first, they pulled the outputs to vss
+* while M5 and M6 were still off, and the integrating capacitors then pulled the
+* input pair off.
+XRS nb nbsink vss rppd w=0.5u l={2e-3/(sink*size)}         ; 1 MOhm / (sink x size), about 20 ns with the sink gates
+XPS nbsink pd vss vss sg13_lv_nmos w=0.5u l=0.5u           ; park
 
 * MILLER COMPENSATION
 XRZP d1p zp vss rppd w=1u l={192e-6/size}                  ; 50 kOhm / size, puts the zero near the output pole
@@ -70,6 +76,11 @@ XSPB vsp pd vdd vdd sg13_lv_pmos w=4u l=0.13u              ; wide, at 1 um its d
 XMPB pb pb vsp vdd sg13_lv_pmos w=1u l=4u m=8              ; 0.5 uA a unit, as in the load
 XMPC vcas pb vsp vdd sg13_lv_pmos w=1u l=4u m=8            ; 4 uA
 XMCD vcas vcas vss vss sg13_lv_nmos w=1u l=10u             ; low W/L, vcas 0.3 V above the pair drain
+* pb comes down from vdd after power-down in 50 to 100 ns, and vcas waited for it.
+* nbd is high from pd falling until the reference takes its current, and XVCS lifts
+* vcas in that time, so the cascodes conduct with the tail. Settled, nbd is no
+* higher than vcas and XVCS is off.
+XVCS vsp nbd vcas vss sg13_lv_nmos w=1u l=0.13u            ; small, it only charges the cascode gates
 
 * POWER-DOWN PARK
 XPCG da pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -82,6 +93,13 @@ XPON outp pd vcmref vss sg13_lv_nmos w=1u l=0.13u
 XPOP outp pdb vcmref vdd sg13_lv_pmos w=1u l=0.13u
 XPNN outn pd vcmref vss sg13_lv_nmos w=1u l=0.13u
 XPNP outn pdb vcmref vdd sg13_lv_pmos w=1u l=0.13u
+
+* HOLD
+* The integrator has no differential feedback in hold, so the first-stage outputs
+* are joined. Apart, one side railed and its output device pulled both joined
+* outputs to a rail.
+XHDN d1p hold d1n vss sg13_lv_nmos w=1u l=0.13u            ; narrow, it loads d1 in normal operation
+XHDP d1p holdb d1n vdd sg13_lv_pmos w=1u l=0.13u
 
 * WIRE LOAD
 XWP d1p vss cparasitic c=2f

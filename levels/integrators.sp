@@ -3,7 +3,7 @@
 .subckt int1 v2p v2n vgp vgn x1p x1n fbp fbn vcm ib hold holdb pd pdb vdd vss
 * The OTA must follow a DAC step of 10 uA a side into Ci1 with its virtual ground
 * inside the pair's linear range (2 n UT), so it runs a 30 uA tail and 35 uA sinks.
-XOTA vgn vgp x1p x1n fbp fbn vcm ib pd pdb vdd vss otaint size=5 tail=12 pair=2 load=4 cmfb=2 sink=14
+XOTA vgn vgp x1p x1n fbp fbn vcm ib pb hold holdb pd pdb vdd vss otaint size=5 tail=12 pair=2 load=4 cmfb=2 sink=14
 + sense=0.5 senseres=0.25                                          ; 100 kOhm sense, 74 fF feed-forward
 
 * input resistors
@@ -40,6 +40,14 @@ XSDN vgp hold vgn vss sg13_lv_nmos w=2u l=0.13u                ; a few kOhm is a
 XSDP vgp holdb vgn vdd sg13_lv_pmos w=2u l=0.13u
 XSON fbp hold fbn vss sg13_lv_nmos w=2u l=0.13u
 XSOP fbp holdb fbn vdd sg13_lv_pmos w=2u l=0.13u
+* start kick
+* The OTA's load gate line pb carries 40 load units, more than its 4 uA leg pulls
+* down within the hold. The kick takes it most of the way as pd falls. Without it
+* the outputs ran high until pb came down, and at ff_hot fell through vcm on the
+* way back. int2's line has 6 load units and needs no kick.
+XKI kick pdb vdd vss sg13g2_inv_1                       ; smallest kit inverter, it drives one capacitor
+XCK pb kick cap_cmim w=17.7u l=17.7u                    ; 0.48 pF, 12 fF a load unit
+XCKB kick vss cparasitic c=48f                          ; its bottom plate
 * power-down park
 XGNP vgp pd vcm vss sg13_lv_nmos w=1u l=0.13u
 XGPP vgp pdb vcm vdd sg13_lv_pmos w=1u l=0.13u
@@ -56,7 +64,7 @@ XWFN fbn vss cparasitic c=5f
 * INT2
 * x2p - x2n = -(1/(s R21 Cz))(x1p - x1n), with R21 = 150 kOhm and Cz = 0.6 pF
 .subckt int2 x1p x1n vgp vgn x2p x2n fbp fbn vcm65 ib hold holdb pd pdb vdd vss
-XOTA vgn vgp x2p x2n fbp fbn vcm65 ib pd pdb vdd vss otaint size=3 miller=1.4  ; 33 uA, more Miller for the lighter R21 load
+XOTA vgn vgp x2p x2n fbp fbn vcm65 ib pb hold holdb pd pdb vdd vss otaint size=3 miller=1.4  ; 33 uA, more Miller for the lighter R21 load
 
 * input resistors
 * R21 is 150 kOhm. With the integrators' 40 MHz loops, 50 kOhm gave the
