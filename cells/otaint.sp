@@ -76,7 +76,7 @@ XSPB vsp pd vdd vdd sg13_lv_pmos w=4u l=0.13u              ; wide, at 1 um its d
 XMPB pb pb vsp vdd sg13_lv_pmos w=1u l=4u m=8              ; 0.5 uA a unit, as in the load
 XMPC vcas pb vsp vdd sg13_lv_pmos w=1u l=4u m=8            ; 4 uA
 XMCD vcas vcas vss vss sg13_lv_nmos w=1u l=10u             ; low W/L, vcas 0.3 V above the pair drain
-* pb comes down from vdd after power-down in 50 to 100 ns, and vcas waited for it.
+* pb comes down from vdd after power-down in 70 to 150 ns, and vcas waited for it.
 * nbd is high from pd falling until the reference takes its current, and XVCS lifts
 * vcas in that time, so the cascodes conduct with the tail. Settled, nbd is no
 * higher than vcas and XVCS is off.
