@@ -42,9 +42,9 @@ XSON fbp hold fbn vss sg13_lv_nmos w=2u l=0.13u
 XSOP fbp holdb fbn vdd sg13_lv_pmos w=2u l=0.13u
 * start kick
 * The OTA's load gate line pb carries 40 load units, and its 4 uA leg took 150 ns
-* to pull it down at ss_cold. The kick takes it most of the way as pd falls. Without it
-* the outputs ran high until pb came down, and at ff_hot fell through vcm on the
-* way back. int2's line has 6 load units and needs no kick.
+* to pull it down at ss_cold. The kick takes it most of the way as pd falls.
+* Without it the outputs ran high until pb came down, and at ff_hot fell through
+* vcm on the way back. int2's line has 6 load units and needs no kick.
 XKI kick pdb vdd vss sg13g2_inv_1                       ; smallest kit inverter, it drives one capacitor
 XCK pb kick cap_cmim w=17.7u l=17.7u                    ; 0.48 pF, 12 fF a load unit
 XCKB kick vss cparasitic c=48f                          ; its bottom plate
