@@ -12,12 +12,16 @@ XIC clkr clkn vdd vss sg13g2_inv_1
 * 32nd edge sets done. Every change of hold therefore comes while clk is low.
 * done also stops the counter clock, so nothing toggles afterwards.
 XGK cclk clkr done vdd vss sg13g2_nor2_1
-XF0 c0 n0 cclk n0 pdb vdd vss sg13g2_dfrbp_1
-XF1 c1 n1 n0 n1 pdb vdd vss sg13g2_dfrbp_1
-XF2 c2 n2 n1 n2 pdb vdd vss sg13g2_dfrbp_1
-XF3 c3 n3 n2 n3 pdb vdd vss sg13g2_dfrbp_1
-XF4 c4 n4 n3 n4 pdb vdd vss sg13g2_dfrbp_1
-XFD done holdi n4 vdd pdb vdd vss sg13g2_dfrbp_1   ; holdi high until done
+XGKB cclkb cclk vdd vss sg13g2_inv_1
+
+* Each stage toggles on the rising edge of the previous stage's qb and takes
+* that stage's q and qb as its two clock phases. The sixth stage is done.
+XF0 c0 n0 cclk cclkb pd pdb vdd vss counterflop
+XF1 c1 n1 n0 c0 pd pdb vdd vss counterflop
+XF2 c2 n2 n1 c1 pd pdb vdd vss counterflop
+XF3 c3 n3 n2 c2 pd pdb vdd vss counterflop
+XF4 c4 n4 n3 c3 pd pdb vdd vss counterflop
+XFD done holdi n4 c4 pd pdb vdd vss counterflop   ; holdi high until done
 
 XBH hold holdi vdd vss sg13g2_buf_2
 XBHB holdb done vdd vss sg13g2_buf_2
