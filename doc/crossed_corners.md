@@ -35,4 +35,6 @@ From `make crossed` (`signoff run sweeps/crossed.toml`) on commit 4f5cb82, the e
 
 The tightest margins are the integrators' common-mode phase margin at ss_cold_rc_fast (47.7 deg against 45) and the noise at ff_hot_rc_slow (3.93 nA against 4).
 
+The clkgen bench joined the sweep after that run, with the hold counter on its own flop. Its rows at the six crossings are given in the note on the start-up hold counter, under Results.
+
 Test mode at ss_cold and ff_hot, the other corners of the test-mode rows, is a loop run and has its own target, `make testmode-corners`.
