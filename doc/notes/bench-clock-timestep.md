@@ -16,14 +16,18 @@ A step guard was also tried: a source with a breakpoint every 0.2 ns once the cl
 
 In the whole run on commit ff671cf every wake-up run and mismatch sample finished from the converged start, but `convert` at ss_cold stopped at 3.224 us, 1.5 ns after a rising edge, with the same message at node clk1. It stands in signoff/pending. The cause is still open, and the cheap cures tried so far either failed or cost twice the CPU time.
 
-## Fix: a small capacitance on every node
+## Simulator options at ss_cold, and what the stops have in common
 
-The stop at ss_cold repeats exactly, so we ran the same `convert` deck at ss_cold three times with one simulator option changed each time (commit e87f3fc):
+The stop at ss_cold repeats exactly, so we ran the same `convert` deck at ss_cold with one simulator option added to method=gear each time (commit e87f3fc):
 
-| Option added to method=gear | Result | CPU time |
+| Option | Result | CPU time |
 |---|---|---|
-| sparse (Sparse 1.3 instead of KLU) | stopped at 3.22412 us, the same instant | 24.1 min |
-| trtol=1 (smaller steps from the truncation error) | finished, density error 0.031 (0.234, 0.516, 0.781) | 45.7 min |
+| sparse | stopped at 3.22412 us, the same instant (Sparse 1.3 is already the default solver here) | 24.1 min |
+| trtol=1 | finished, density error 0.031 (0.234, 0.516, 0.781) | 45.7 min |
 | cshunt=1e-16 | finished, density error 0.031 (0.234, 0.531, 0.766) | 26.8 min |
 
-The solver is therefore not the cause. With cshunt every node, the devices' internal nodes included, has 0.1 fF to ground, and the run goes through the instant where it stopped at normal steps. 0.1 fF is below the smallest wire load in the schematics (0.5 fF), so the circuit is not changed in any way that matters, and the run costs no more. Every configuration now sets `cshunt=1e-16` beside `method=gear`. Which node lacked the capacitance was not found.
+cshunt (0.1 fF on each of the 615 netlist nodes, not on the devices' internal nodes) was then set in every configuration, but it only moved the trajectory. With it, `make sndr-transistor` at ff_hot (commit c4ab6fe) stopped at 4.981 us, and `convert` at ff_hot with a 1 ns step limit stopped at 2.262 us. It was taken out again.
+
+Every stop since the pulse clock came in lies 0.4 to 1.5 ns after a rising clock edge, while the comparator regenerates. In the `convert` run that stopped at 2.262 us at ff_hot, all nodes were saved for the last nanosecond: outp and outn were at 0.73 and 0.81 V and still falling together, so the comparator was close to metastable, and the retiming flop's internal clock nodes were switching at the same moment. Nothing was outside the rails. The same deck with KLU stopped at 2.582 us instead.
+
+The node that ngspice names is always a bench clock node (clk0 or clk1), which is flat at that moment. ngspice leaves its trouble node unchanged when a Newton iterate is NaN, so the name is the one left from an earlier edge. With `set ngdebug` the operating point of the same deck shows NaN iterates from the kit's device models before gmin stepping converges. We therefore think a device model returns NaN at the bias that the regenerating comparator reaches, so that no step size converges. Which model and which device was not found, and the cause stays open. reltol=1e-4 or trtol=1 let single runs through at 1.7 to 2 times the CPU time, which CI cannot afford on every loop run.
