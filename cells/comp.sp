@@ -33,9 +33,8 @@ XL2 latqb setl latq vss vdd vss sg13g2_nor3_1             ; third input tied low
 * RETIMING FLOP
 * The flop samples on the falling clkc edge, when the StrongARM is back in
 * precharge and the latch holds, so its input is steady by half a period.
-* In the two stopped loop runs that were examined, a kit flop was switching its
-* internal clock at that instant (doc/notes on the bench clock), so this flop is
-* our own.
+* Our own flop has 24 MOS against the kit flop's 34, and every loop run pays for
+* each device instance.
 XI1 clkcb clkc vdd vss sg13g2_inv_1
 XF1 q qb latq clkc clkcb rst rstb vdd vss retimeflop
 

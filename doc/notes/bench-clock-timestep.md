@@ -31,3 +31,5 @@ cshunt (0.1 fF on each of the 615 netlist nodes, not on the devices' internal no
 Every stop since the pulse clock came in lies 0.4 to 1.5 ns after a rising clock edge, while the comparator regenerates. In the `convert` run that stopped at 2.262 us at ff_hot, all nodes were saved for the last nanosecond: outp and outn were at 0.73 and 0.81 V and still falling together, so the comparator was close to metastable, and the retiming flop's internal clock nodes were switching at the same moment. Nothing was outside the rails. The same deck with KLU stopped at 2.582 us instead.
 
 The node that ngspice names is always a bench clock node (clk0 or clk1), which is flat at that moment. ngspice leaves its trouble node unchanged when a Newton iterate is NaN, so the name is the one left from an earlier edge. With `set ngdebug` the operating point of the same deck shows NaN iterates from the kit's device models before gmin stepping converges. We therefore think a device model returns NaN at the bias that the regenerating comparator reaches, so that no step size converges. Which model and which device was not found, and the cause stays open. reltol=1e-4 or trtol=1 let single runs through at 1.7 to 2 times the CPU time, which CI cannot afford on every loop run.
+
+Two stopped runs were examined with every node saved. In both a kit flop was switching its internal clock at the instant of the stop (the hold counter's flops in `hold` at tt, stopped at 5.324 us inside the hold, and the comparator's retiming flop in `convert` at ff_hot). The counter and the retiming flop are now our own (the counter to cut devices, see the note on the counter's cost), but `convert` at ss_cold on commit 150c744, with no kit flop left, still stopped at 2.997 us, 1.1 ns after a rising clock edge. The same deck with a later start of the saved output and the same step limit ran through that instant, so even the output start moves the trajectory enough to miss the stop. The stop is therefore not tied to the kit flop, and it stays open.
