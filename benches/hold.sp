@@ -27,11 +27,15 @@ meas tran c1p find v(xdut.c1p) at=$&tsample
 meas tran c1n find v(xdut.c1n) at=$&tsample
 meas tran v2p find v(xdut.v2p) at=$&tsample
 meas tran v2n find v(xdut.v2n) at=$&tsample
+meas tran x1p find v(xdut.xmod.x1p) at=$&tsample
+meas tran x1n find v(xdut.xmod.x1n) at=$&tsample
 let c1cm = (c1p + c1n)/2
 let v2cm = (v2p + v2n)/2
+let x1cm = (x1p + x1n)/2
 let tend = (thold - 5.15625u)/7.8125n
 echo "hold_clocks = $&tend"
 echo "c1_cm_v = $&c1cm"
 echo "v2_cm_v = $&v2cm"
+echo "int1_cm_v = $&x1cm"
 .endc
 .end

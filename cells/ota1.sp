@@ -28,8 +28,13 @@ XM4C d1n da vdd vdd sg13_lv_pmos w=0.3u l=1.2u m=2
 * OUTPUT STAGE
 XM5 outp d1p vdd vdd sg13_lv_pmos w=8u l=1u m=4            ; 35 uA, gm sets the second pole
 XM6 outn d1n vdd vdd sg13_lv_pmos w=8u l=1u m=4
-XM7 outp nb vss vss sg13_lv_nmos w=2u l=4u m=14            ; sink, 35 uA
-XM8 outn nb vss vss sg13_lv_nmos w=2u l=4u m=14
+XM7 outp nbsink vss vss sg13_lv_nmos w=2u l=4u m=14        ; sink, 35 uA
+XM8 outn nbsink vss vss sg13_lv_nmos w=2u l=4u m=14
+* The sinks take the gate line through a resistor, so that after power-down they
+* come up behind the first stage. When they came up with nb, they pulled both
+* outputs to vss while M5 and M6 were still off.
+XRS nb nbsink vss rppd w=0.5u l=72u                        ; 36 kOhm, about 50 ns with the 224 um2 of sink gates
+XPS nbsink pd vss vss sg13_lv_nmos w=0.5u l=0.5u           ; park
 
 * MILLER COMPENSATION
 * ota1 is drawn in the core, whose extraction gives the plate and wire loads.
@@ -61,6 +66,10 @@ XSPB vsp pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMPB pb pb vsp vdd sg13_lv_pmos w=1u l=4u                  ; 2.5 uA a unit, as in the load
 XMPC vcas pb vsp vdd sg13_lv_pmos w=1u l=4u                ; 2.5 uA
 XMCD vcas vcas vss vss sg13_lv_nmos w=0.5u l=8u            ; low W/L, vcas 0.3 V above the pair drain
+* vcas is fed from pb, which comes down from vdd only after nb is up, so the
+* cascodes stayed off while the tail and sinks conducted. nbd is high from pd
+* falling until the reference takes its current, and XVCS lifts vcas in that time.
+XVCS vsp nbd vcas vss sg13_lv_nmos w=1u l=0.13u            ; small, it only charges the cascode gates
 
 * POWER-DOWN PARK
 XPCG da pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -197,8 +197,8 @@ row cap [list $csp $csn $csp [cap 27 vgp fbp] [cap 27 vgn fbn] $csn $csp $csn]
 row cap [alternate 4 [cap 10 zp outp] [cap 10 zn outn]]
 
 # Output sinks, two rows with one centroid
-set m7 [mos nmos 2 4 outp nb vss]
-set m8 [mos nmos 2 4 outn nb vss]
+set m7 [mos nmos 2 4 outp nbsink vss]
+set m8 [mos nmos 2 4 outn nbsink vss]
 row nmos [concat [list $nbunit_d] [abba 1 $m7 $m8] [list $vss_tap] [abba 1 $m7 $m8] [list $vss_tap] \
     [abba 1 $m7 $m8] [list $vss_tap $m7 $m8 $nbunit_d]]
 row nmos [concat [list $nbunit_d $m8 $m7 $vss_tap] [abba 1 $m7 $m8] [list $vss_tap] \
@@ -212,11 +212,13 @@ row nmos [list \
     $mb [mos nmos 2 4 nb nb vss] [mos nmos 2 4 pbs nb vss] $mb $vss_tap \
     $mt $mt $mt $mt $nbunit_d]
 
-# Bias follower, cascode diode and the NMOS park switches
+# Bias follower, cascode diode, vcas start device and the NMOS park switches
+set sink_park [mos nmos 0.5 0.5 nbsink pd vss]         ;# the size of the other gate line parks
+set vcas_start [mos nmos 1 0.13 vsp nbd vcas]          ;# small, it only charges the cascode gates
 row nmos [list \
-    [mos nmos 0.5 0.5 nb pd vss] [mos nmos 0.5 0.5 nbd pd vss] \
+    [mos nmos 0.5 0.5 nb pd vss] [mos nmos 0.5 0.5 nbd pd vss] $sink_park \
     [mos nmos 4 2 vdd nbd nb] [mos nmos 0.5 8 vcas vcas vss] $vss_tap \
-    [mos nmos 0.5 0.13 vcas pd vss] \
+    [mos nmos 0.5 0.13 vcas pd vss] $vcas_start \
     [mos nmos 1 0.13 outp pd vcm] [mos nmos 1 0.13 outn pd vcm]]
 
 # Input pair, with the replica cascodes of the bias legs split between its ends
@@ -233,8 +235,12 @@ set m9 [mos nmos 5 1 d1p vcas xp]
 set m10 [mos nmos 5 1 d1n vcas xn]
 row nmos [list [mos nmos 5 1 vss vss vss] $m9 $m10 $m10 $m9 $vss_tap $m9 $m10 $m10 $m9 [mos nmos 5 1 vss vss vss]]
 
-# Zero resistors
-row res [list [res 1 7.7 vss vss] [res 1 7.7 d1p zp] [res 1 7.7 d1n zn] [res 1 7.7 vss vss]]
+# Zero resistors, mirrored about the sink gate resistor
+set rs1 [res 0.5 18 nb rs1]                            ;# a quarter of 36 kOhm, short so the row stays low
+set rs2 [res 0.5 18 rs2 rs1]
+set rs3 [res 0.5 18 rs2 rs3]
+set rs4 [res 0.5 18 nbsink rs3]
+row res [list [res 1 7.7 vss vss] [res 1 7.7 d1p zp] $rs1 $rs2 $rs3 $rs4 [res 1 7.7 d1n zn] [res 1 7.7 vss vss]]
 
 # Output drivers
 set m5 [mos pmos 8 1 outp d1p vdd]
