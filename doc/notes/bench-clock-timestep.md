@@ -33,3 +33,16 @@ Every stop since the pulse clock came in lies 0.4 to 1.5 ns after a rising clock
 The node that ngspice names is always a bench clock node (clk0 or clk1), which is flat at that moment. ngspice leaves its trouble node unchanged when a Newton iterate is NaN, so the name is the one left from an earlier edge. With `set ngdebug` the operating point of the same deck shows NaN iterates from the kit's device models before gmin stepping converges. We therefore think a device model returns NaN at the bias that the regenerating comparator reaches, so that no step size converges. Which model and which device was not found, and the cause stays open. reltol=1e-4 or trtol=1 let single runs through at 1.7 to 2 times the CPU time, which CI cannot afford on every loop run.
 
 Two stopped runs were examined with every node saved. In both a kit flop was switching its internal clock at the instant of the stop (the hold counter's flops in `hold` at tt, stopped at 5.324 us inside the hold, and the comparator's retiming flop in `convert` at ff_hot). The counter and the retiming flop are now our own (the counter to cut devices, see the note on the counter's cost), but `convert` at ss_cold on commit 150c744, with no kit flop left, still stopped at 2.997 us, 1.1 ns after a rising clock edge. The same deck with a later start of the saved output and the same step limit ran through that instant, so even the output start moves the trajectory enough to miss the stop. The stop is therefore not tied to the kit flop, and it stays open.
+
+## Integration method
+
+The whole run of `.ci/run` on commit 8a02a0f (gear) stopped in four loop decks, three of them early: `wakeup` at ss_cold at 0.134 us and `convert` at ss_cold at 0.243 us, both inside the start-up hold where only the hold counter toggles, `convert` at ff_hot at 0.372 us, and the `clkgen` bench at tt at 2.840 us. The wake-up deck stops after 46 CPU-seconds, and with every node saved it shows the counter's second stage toggling at the stop: its master node fell 0.8 V in the last accepted step of 137 ps, while the latch's input gate and its keeper both conducted. So the stops come where a latch or a flop switches, the comparator's regeneration included, and not from one kit cell.
+
+The two short decks, each with one option changed:
+
+| Deck | gear (as in sign-off) | trap | gear, reltol=1e-4 | gear, maxord=1 |
+|---|---|---|---|---|
+| `clkgen` at tt, 2.9 us | stops at 2.840 us | runs, 64 s | runs, 120 s | runs, 120 s |
+| `wakeup` at ss_cold, first 0.5 us | stops at 0.134 us | runs, 140 s | runs, 257 s | runs, 270 s |
+
+Trapezoidal integration ran through both at the cost of the gear run, where a tighter tolerance or first-order gear cost about twice as much. The loop configurations now use method=trap. signoff/core.toml keeps gear, because its only simulation is the operating point and AC of the core.
