@@ -14,6 +14,7 @@ Every device is drawn as units of one finger, at the sizes of the schematic. A d
 - The sense capacitors with C2 in their middle, then the Miller capacitors, each row in alternating order so that its mirror image swaps the two sides.
 - The transistor rows. The output sinks, the nb mirrors, the input pair, the cascodes, the output drivers, the fixed loads and the CMFB devices are each in ABBA order or in a centroid around the middle of their row, with a dummy of the same size at each end. The CMFB pair and the CMFB diodes sit next to the switches, so that da and db stay short.
 - The replica cascodes of the bias reference (XMBC) and of the pb leg (XMPNC) are input pair units. They are placed in the pair's row, half of each at either end between the pair and its dummies, so that they share the pair's centroid.
+- The sink gate resistor XRS is four segments of 18 um in the middle of the row of zero resistors, so that RZP and RZN stay mirrored about it. Its park XPS and the start-up device XVCS sit in the row of NMOS parks.
 
 Each row has a routing channel above and below. Drains, sources and upper resistor ends go up on Metal2, gates and lower resistor ends go down, and each net of a channel has its own Metal3 track. A net that is met in more than one channel is joined by a Metal4 trunk next to its own rightmost pin, and the two halves of a differential net get neighbouring trunks. Capacitor plates reach their tracks through TopMetal1 and Metal5 tabs with a via stack. Every port is labelled on its trunk or track in the top cell.
 

@@ -46,3 +46,13 @@ The two short decks, each with one option changed:
 | `wakeup` at ss_cold, first 0.5 us | stops at 0.134 us | runs, 140 s | runs, 257 s | runs, 270 s |
 
 Trapezoidal integration ran through both at the cost of the gear run, where a tighter tolerance or first-order gear cost about twice as much. The loop configurations now use method=trap. signoff/core.toml keeps gear, because its only simulation is the operating point and AC of the core.
+
+## NaN from a device model
+
+The first whole run with trap (commit db440d2) still stopped in two wake-up mismatch samples at tt, at 0.708 us and 0.590 us, so trap does not cure the stops either. The short decks then gave:
+
+- Every stop repeats to the last digit with abstol raised from 1e-12 to 1e-10, with gear and with trap, so the stop is no tolerance matter.
+- The wake-up deck at ss_cold with `.option noopiter` (so that the operating point no longer uses up ngspice's ten NaN warnings) and `set ngdebug` stopped at 0.243 us and printed "non-convergence, node clk0 is nan" for the iterations before the stop. clk0 is the first node of the netlist that is coupled to the converter, so the whole solution was NaN.
+- The `clkgen` deck (clkgen and comp, no rppd) stops as well, so the NaN comes from the kit's MOS model (PSP 103 through OSDI) and not from rppd.
+
+A MOS instance therefore returns NaN at a bias that a switching latch or flop reaches, and once the last accepted point is at that bias no step size converges. Which device and bias was not found. The stop is open: each loop run that meets it gives no figure and fails its row.
