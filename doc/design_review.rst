@@ -147,7 +147,7 @@ Review of the first cut
 Runs of the first cut found the cases below. Each fix that changed the
 architecture (cases 13 and 14) was reviewed by a reviewer who had no part in it,
 who worked concrete cases through the change and reported case 22. Unless a
-row names another run, figures are from the run of ``.ci/run`` in a clean clone of commit ff671cf that the README's results table names, with the core extracted and every
+row names another run, figures are from the run of ``.ci/run`` in a clean clone of commit db440d2 that the README's results table names, with the core extracted and every
 other block on the schematic.
 
 .. list-table::
@@ -188,7 +188,7 @@ other block on the schematic.
        parked on the references in power-down only.
      - bench ``hold``, rows ``hold_vcm``, ``hold_c1_cm`` and ``hold_v2_cm``
        (0.47 to 0.53 V at every corner)
-     - vcm and C1 read 0.494, 0.488 and 0.491 V at the end of the hold at tt, ss_cold and ff_hot (met). V2 reads 0.531, 0.539 and 0.477 V, over its band at tt and ss_cold, and stands in signoff/pending. It read 0.513 V at tt before the resized int1 and the new outer DAC were merged.
+     - V2 missed its band at ss_cold (0.541 V) because ota1's outputs collapsed to vss after pd fell (case 23). After that fix, single runs on commit 8e78c77 read vcm 0.495, 0.494 and 0.495 V and V2 0.487, 0.496 and 0.483 V at tt, ss_cold and ff_hot. In the whole run ff_hot read 0.495 and 0.483 V, ss_cold stopped in the simulator (case 24), and at tt hold did not fall inside the bench's window, which is not explained yet. The three rows stand in signoff/pending.
    * - 15
      - Third harmonic in the loop: at ff_hot a -6 dBFS 187.5 kHz tone gave
        52.6 dB of signal to quantization noise and distortion in 1 MHz (H3
@@ -202,7 +202,7 @@ other block on the schematic.
        take the first part of each step. int1 now draws about 130 uA.
      - bench ``int1``, row ``int1_excursion`` (70 mV, 2 n UT, at every
        corner), and ``make sndr-transistor`` outside CI
-     - Row ``int1_excursion`` met: 40.2, 29.2 and 57.2 mV, and 28.7 to 59.4 mV at the six crossed corners (doc/crossed_corners.md). The loop spectrum with the first-cut int1 read 51.9 dB at ff_hot (commit c1f04b7). It has not been run with the resized int1, and the run at tt stopped in the simulator.
+     - Row ``int1_excursion`` met: 40.4, 29.4 and 57.5 mV, and 28.7 to 59.4 mV at the six crossed corners (doc/crossed_corners.md, commit 4f5cb82). The loop spectrum with the first-cut int1 read 51.9 dB at ff_hot (commit c1f04b7). Every spectrum run with the resized int1 (commits c4ab6fe and 150c744, tt and ff_hot) stopped in the simulator between 1.5 and 9.2 us (case 24), so the repair has no spectrum yet.
    * - 16
      - CI took 250 CPU-minutes on 8 cores, more than a 2-core machine can
        finish in 120 minutes.
@@ -212,10 +212,11 @@ other block on the schematic.
        releases pd after eight clocks. Wake-up keeps its 5 us of reference
        lead at a 2 ns step limit, with a breakpoint every 0.2 ns once the
        clock runs. Test mode carries both windows in one run, and its other
-       corners run outside CI. No device was cut: clkgen's counter still uses
-       six kit flops.
+       corners run outside CI. The hold counter and the comparator's
+       retiming flop are now our own static flops of 20 and 24 MOS in place
+       of the kit's 34, which cuts 92 MOS from the converter's 679.
      - the CI run itself
-     - 234 CPU-minutes and 41 minutes on 8 cores, still over the 200 CPU-minutes that a 2-core machine can finish in 120 minutes. Wake-up no longer runs the 5 us lead (the bench ``hold`` keeps it at every corner). Convert at ss_cold stopped in the simulator (doc/notes on the bench clock) and stands in signoff/pending.
+     - 184 CPU-minutes and 38 minutes on 8 cores (234 and 41 before the flops were replaced), under the 200 CPU-minutes that a 2-core machine can finish in 120 minutes. A wake-up run at tt fell from 11.0 to 8.9 CPU-minutes with the counter alone (doc/notes on the counter's cost). Six loop runs stopped early in the simulator (case 24), so a run where all finish will cost somewhat more.
    * - 17
      - odac's 4:1 source mirror multiplied the bias chain's noise, and .noise
        gave 8.3 nA from 10 kHz to 1 MHz at ss_cold, most of it from odac.
@@ -252,7 +253,7 @@ other block on the schematic.
        at ss_cold), and odac's cascodes were resized with its redesign. ota1's
        reference is unchanged, because ota1 is drawn.
      - benches ``pm_int``, ``noise`` and ``odac``
-     - Partly: the integrators' output common modes moved from 35 to 43 mV off their references to 10 to 16 mV. ota1's tail is unchanged and stays open with the drawn core.
+     - Fixed for the tails: the integrators' output common modes moved from 35 to 43 mV off their references to 10 to 16 mV. ota1's reference and pb leg now have replica cascodes too (drawn in the core), and its tail gives 19.9 to 20.0 uA at the three corners against 16.7 to 18.8 uA before (bench ``pm``, commit ebc7883). ota1's CMFB tail XMCT is still 32 mV short of saturation at ss_cold, and its current 5% low, which the CMFB loop absorbs.
    * - 21
      - The comp bench's clock was a hand-typed PWL of 120 lines.
      - low
@@ -267,9 +268,39 @@ other block on the schematic.
        the hold. int1's first stage rails on the moddac legs' current through
        the reset gate.
      - medium
-     - Open. A park of the virtual grounds for the first 16 clocks, and a gate
-       joining the first-stage outputs, were tried and do not hold at every
-       corner (doc/notes).
+     - Each OTA gets a defined state and a start-up order: a gate joins its
+       first-stage outputs in hold, its output sinks take the mirror line
+       through a resistor so that they come up about 20 ns behind the tail,
+       vcas is lifted from nbd while the reference starts, and int1's pb line
+       gets a kick as pd falls. Two earlier fixes are recorded in doc/notes.
      - bench ``inthold``, rows ``hold_int1_cm`` and ``hold_int2_cm`` (50 mV
        at the end of the hold, every corner)
-     - Open: int1 26, 498 and 25 mV and int2 47, 643 and 17 mV from their references at tt, ss_cold and ff_hot (rows ``hold_int1_cm`` and ``hold_int2_cm`` in signoff/pending). Wake-up is met at every corner and in every sample all the same.
+     - Met: int1 0.09, 9.5 and 16.1 mV and int2 14.5, 14.3 and 13.4 mV from their references at tt, ss_cold and ff_hot (26, 498, 25 and 47, 643, 17 mV before). In the loop int1 still dips towards vss about 175 ns after pd falls at ss_cold, while ota1's outputs come up (case 23), and is on its way back at the end of the hold.
+   * - 23
+     - Found while V2 was chased at ss_cold: ota1 has the start-up fault of
+       case 22. Its sinks conducted 34 ns after pd fell while its cascodes
+       were still off, its outputs fell to vss for about 150 ns, and int1's
+       virtual grounds followed them through its input resistors, so int1
+       ended the hold in its low state.
+     - medium
+     - ota1's sinks take their own gate line behind 36 kOhm with a park, and
+       vcas is lifted from nbd while the reference starts, both drawn in the
+       core.
+     - bench ``hold`` (row ``hold_v2_cm`` and the print ``int1_cm_v``)
+     - Single runs on commit 8e78c77: V2 0.496 V at ss_cold (0.541 V before), int1's common mode 0.533 V at the sample (-0.002 V before). The outputs still dip to 0.28 V at ss_cold before they settle, 140 ns after pd falls.
+   * - 24
+     - Loop runs stop with "timestep too small" and give no figure. In the
+       whole run on commit db440d2 six of the 21 runs with a running clock
+       stopped: two wake-up mismatch samples, ``convert`` and ``supply`` at
+       tt, and ``hold`` and ``clkgen`` at ss_cold.
+     - high
+     - Open. The stops come where a latch or a flop switches, and with
+       ``set ngdebug`` the iterations before a stop give a NaN solution, so a
+       MOS model instance returns NaN there. The bench clock, cshunt, the
+       solver, abstol, trap and our own flops in place of the kit's were
+       tried and each only moved the stops (doc/notes on the bench clock).
+       reltol=1e-4 or first-order gear ran the short decks through at twice
+       the CPU time, which was not tried on the whole run.
+     - every loop run in CI, and two short decks that stop within a minute
+       (``clkgen`` at tt, and ``wakeup`` at ss_cold on commit 8a02a0f)
+     - Open: the rows of the stopped runs stand in signoff/pending with the figures of the runs that finished.

@@ -27,51 +27,54 @@ The cells are in cells/ (one block a file), the modulator and the top level `fad
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit ff671cf on this machine (40 min 52 s on 8 cores, 234 CPU-minutes). The core is extracted and every other block is on the schematic. Rows marked open stand in signoff/pending.
+The figures below come from one run of `.ci/run` in a clean clone of commit db440d2 on this machine (38 min 3 s on 8 cores, 184 CPU-minutes, with two spectrum runs beside it). The core is extracted and every other block is on the schematic. Rows marked open stand in signoff/pending.
+
+Six of the loop runs stopped in the simulator with a timestep too small and gave no figure. A MOS model instance returns NaN where a latch or a flop switches, and the cause is still open (doc/notes on the bench clock). Each of those rows is open with the figures of the runs that finished.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| wakeup, density error at clocks 129 to 192 | at most 0.05 | 0 | 0.016 | 0.016 | met |
-| wakeup_mismatch, five samples at tt | at most 0.05 | 0 to 0.016 | | | met |
-| convert, worst density error at -50%, 0 and +50% | at most 0.05 | 0.016 | no figure, the simulator stopped | 0.016 | open |
+| wakeup, density error at clocks 129 to 192 | at most 0.05 | 0 | 0 | 0 | met |
+| wakeup_mismatch, five samples at tt | at most 0.05 | 0.016, 0.016, 0, then two stops | | | open |
+| convert, worst density error at -50%, 0 and +50% | at most 0.05 | stopped at 2.934 us | 0.031 | 0.016 | open |
 | blocker, -50% under 8 MHz at twice full scale | at most 0.05 | 0.016 | | | met |
-| ota1_pm_dm, extracted core | at least 55 deg | 70.9 | 67.0 | 79.0 | met |
-| ota1_pm_cm, extracted core | at least 45 deg | 64.8 | 66.4 | 63.6 | met |
-| int_pm_dm, worse of int1 and int2 | at least 55 deg | 67.7 | 65.2 | 64.4 | met |
-| int_pm_cm, worse of int1 and int2 | at least 45 deg | 56.7 | 58.3 | 52.8 | met |
-| supply_current, clocks 49 to 112 | at most 500 uA | 436 | | | met |
-| pd_current, references off, clock running | at most 2 uA | | | 0.87 | met |
+| ota1_pm_dm, extracted core | at least 55 deg | 67.6 | 63.3 | 76.7 | met |
+| ota1_pm_cm, extracted core | at least 45 deg | 65.1 | 66.4 | 63.9 | met |
+| int_pm_dm, worse of int1 and int2 | at least 55 deg | 67.4 | 64.9 | 64.1 | met |
+| int_pm_cm, worse of int1 and int2 | at least 45 deg | 57.6 | 55.4 | 54.4 | met |
+| supply_current, clocks 49 to 112 | at most 500 uA | stopped at 0.903 us | | | open |
+| pd_current, references off, clock running | at most 2 uA | | | 0.74 | met |
 | stf_3m3, sndr, model_agreement, droop, sndr_64 | | | | | open, the model is not built |
 | logic rows and cosim | | | | | open, the test logic is not built |
 
-The supply current is well over the 250 uA of the plan, although under the 500 uA limit. int1 alone draws about 130 uA since it was resized against slewing.
+The supply current read 352 uA and 363 uA at tt in single runs of the bench `supply` on commits 150c744 and 8e78c77, well under the limit but over the 250 uA of the plan. int1 alone draws about 130 uA since it was resized against slewing.
 
 Rows of the project's own configuration, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| comp_delay, 1 mV input | at most 3500 ps | 570 | 1238 | 380 | met |
-| comp_edge_spread, 1 mV against 300 mV | at most 5 ps | 0.25 | 0.2 | 0 | met |
-| int1_excursion, virtual-ground step at x = 0.75 | at most 70 mV | 40.2 | 29.2 | 57.2 | met |
+| comp_delay, 1 mV input | at most 3500 ps | 582 | 1259 | 389 | met |
+| comp_edge_spread, 1 mV against 300 mV | at most 5 ps | 0 | 0.3 | 0 | met |
+| hold_clocks and hold_clocks_after_pd, bench clkgen | exactly 32 | 32, 32 | stopped at 0.126 us | 32, 32 | open |
+| hold_lead and clkgen_quiet, bench clkgen | at least 0 ps, at most 60 mV | met | stopped | met | open |
+| int1_excursion, virtual-ground step at x = 0.75 | at most 70 mV | 40.4 | 29.4 | 57.5 | met |
 | int1_headroom at x = 0.75 | at least 0 uA | 30.8 | 32.3 | 28.8 | met |
-| ota1_out_cm, int1_out_cm, int2_out_cm | 25, 50, 50 mV | 9.8, 11.4, 14.2 | 8.1, 12.6, 15.8 | 6.7, 10.2, 12.8 | met |
+| ota1_out_cm, int1_out_cm, int2_out_cm | 25, 50, 50 mV | 4.3, 11.4, 14.2 | 4.0, 12.6, 15.8 | 1.0, 10.2, 12.8 | met |
 | inswitch_ron at 0.5 V | at most 300 Ohm | 71 | 173 | 54 | met |
-| pd_cells, sum of the cells alone | at most 2000 nA | | | 804 | met |
-| noise, 10 kHz to 1 MHz, input referred (estimate from .noise) | at most 4 nA | 3.48 | 3.30 | 3.78 | met |
-| odac_start, IFS error after the hold | at most 3% | 1.14 | 0.81 | 2.39 | met |
-| test_density, worse of 25% and 75% | at most 0.05 | 0 | | | met |
-| supply_test_current, test mode at 75% | at most 500 uA | 341 | | | met |
-| hold_vcm and hold_c1_cm, end of the hold | 0.47 to 0.53 V | 0.494 | 0.488 | 0.491 | met |
-| hold_v2_cm, end of the hold | 0.47 to 0.53 V | 0.531 | 0.539 | 0.477 | open |
-| c1_recovery, test mode from a low start | 0.47 to 0.53 V | 0.496 | 0.492 | 0.497 | met |
-| hold_int1_cm, hold_int2_cm, end of the hold | at most 50 mV | 26, 47 | 498, 643 | 25, 17 | open |
+| pd_cells, sum of the cells alone | at most 2000 nA | | | 665 | met |
+| noise, 10 kHz to 1 MHz, input referred (estimate from .noise) | at most 4 nA | 3.47 | 3.27 | 3.78 | met |
+| odac_start, IFS error after the hold | at most 3% | | 0.81 | 2.40 | met |
+| test_density, worse of 25% and 75% | at most 0.05 | 0.016 | | | met |
+| supply_test_current, test mode at 75% | at most 500 uA | 352 | | | met |
+| hold_vcm, hold_c1_cm and hold_v2_cm, end of the hold | 0.47 to 0.53 V | hold did not fall in the window | stopped at 5.283 us | 0.495, 0.495, 0.483 | open |
+| c1_recovery, test mode from a low start | 0.47 to 0.53 V | 0.500 | 0.495 | | met |
+| hold_int1_cm, hold_int2_cm, end of the hold | at most 50 mV | 0.09, 14.5 | 9.5, 14.3 | 16.1, 13.4 | met |
 
-The test-mode supply current does not include the test logic, which is not built yet.
+Single runs of the bench `hold` on commit 8e78c77 read 0.487, 0.496 and 0.483 V for V2 at tt, ss_cold and ff_hot. In the whole run at tt the hold did not fall before the end of the bench's window (5.42 us), and the cause is not found yet. The test-mode supply current does not include the test logic, which is not built yet.
 
 Runs outside CI:
-- Crossed corners (`make crossed`, commit 4f5cb82): every row of the block benches is met at six crossings of process, supply, temperature and passives. doc/crossed_corners.md has the table.
+- Crossed corners (`make crossed`, commit 4f5cb82): every row of the block benches is met at six crossings of process, supply, temperature and passives. doc/crossed_corners.md has the table. It has not been run again since ota1, the integrators' hold and the counter changed.
 - Test mode at ss_cold and ff_hot (`make testmode-corners`, commit ff671cf): density error 0.078 at ss_cold (0.578 and 0.953 against 0.625 and 0.875), which misses the 0.05 of the typical row, and 0 at ff_hot. The cause is not found yet.
-- Loop spectrum (`make sndr-transistor`, -6 dBFS 187.5 kHz, 2048 clocks after 256, Hann window, devices silent) on commit c1f04b7, with the first-cut int1: 51.9 dB at ff_hot, tone at -6.7 dBFS. The run at tt stopped at 7.84 us with a timestep too small. Neither has been run with the resized int1.
+- Loop spectrum (`make sndr-transistor`, -6 dBFS 187.5 kHz, 2048 clocks after 256, Hann window, devices silent) on commit c1f04b7, with the first-cut int1: 51.9 dB at ff_hot, tone at -6.7 dBFS. Every later attempt at tt and ff_hot (commits c4ab6fe and 150c744) stopped in the simulator between 1.5 and 9.2 us.
 
 ## Ports
 

@@ -49,7 +49,7 @@ Trapezoidal integration ran through both at the cost of the gear run, where a ti
 
 ## NaN from a device model
 
-The first whole run with trap (commit db440d2) still stopped in two wake-up mismatch samples at tt, at 0.708 us and 0.590 us, so trap does not cure the stops either. The short decks then gave:
+The first whole run with trap (commit db440d2) still stopped in six of its 21 runs with a running clock: wake-up mismatch samples 4 and 5 at tt (0.708 and 0.590 us), `supply` at tt (0.903 us), `convert` at tt (2.934 us), `clkgen` at ss_cold (0.126 us) and `hold` at ss_cold (5.283 us). Trap does not cure the stops either, and it was kept only because the whole run on it is the one recorded. The short decks then gave:
 
 - Every stop repeats to the last digit with abstol raised from 1e-12 to 1e-10, with gear and with trap, so the stop is no tolerance matter.
 - The wake-up deck at ss_cold with `.option noopiter` (so that the operating point no longer uses up ngspice's ten NaN warnings) and `set ngdebug` stopped at 0.243 us and printed "non-convergence, node clk0 is nan" for the iterations before the stop. clk0 is the first node of the netlist that is coupled to the converter, so the whole solution was NaN.
