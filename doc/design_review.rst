@@ -188,7 +188,7 @@ other block on the schematic.
        parked on the references in power-down only.
      - bench ``hold``, rows ``hold_vcm``, ``hold_c1_cm`` and ``hold_v2_cm``
        (0.47 to 0.53 V at every corner)
-     - V2 missed its band at ss_cold (0.541 V) because ota1's outputs collapsed to vss after pd fell (case 23). After that fix, single runs on commit 8e78c77 read vcm 0.495, 0.494 and 0.495 V and V2 0.487, 0.496 and 0.483 V at tt, ss_cold and ff_hot. In the whole run ff_hot read 0.495 and 0.483 V, ss_cold stopped in the simulator (case 24), and at tt hold did not fall inside the bench's window, which is not explained yet. The three rows stand in signoff/pending.
+     - V2 missed its band at ss_cold (0.541 V) because ota1's outputs collapsed to vss after pd fell (case 23). After that fix, single runs on commit 8e78c77 read vcm 0.495, 0.494 and 0.495 V and V2 0.487, 0.496 and 0.483 V at tt, ss_cold and ff_hot. In the whole run ff_hot read 0.495 and 0.483 V, ss_cold stopped in the simulator (case 24), and at tt hold never fell, because the hold counter's sixth stage missed its toggle at the 32nd edge (doc/notes on the counter's done stage, not fixed yet). The three rows stand in signoff/pending.
    * - 15
      - Third harmonic in the loop: at ff_hot a -6 dBFS 187.5 kHz tone gave
        52.6 dB of signal to quantization noise and distortion in 1 MHz (H3

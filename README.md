@@ -65,11 +65,11 @@ Rows of the project's own configuration, from the same run:
 | odac_start, IFS error after the hold | at most 3% | | 0.81 | 2.40 | met |
 | test_density, worse of 25% and 75% | at most 0.05 | 0.016 | | | met |
 | supply_test_current, test mode at 75% | at most 500 uA | 352 | | | met |
-| hold_vcm, hold_c1_cm and hold_v2_cm, end of the hold | 0.47 to 0.53 V | hold did not fall in the window | stopped at 5.283 us | 0.495, 0.495, 0.483 | open |
+| hold_vcm, hold_c1_cm and hold_v2_cm, end of the hold | 0.47 to 0.53 V | hold never fell (counter) | stopped at 5.283 us | 0.495, 0.495, 0.483 | open |
 | c1_recovery, test mode from a low start | 0.47 to 0.53 V | 0.500 | 0.495 | | met |
 | hold_int1_cm, hold_int2_cm, end of the hold | at most 50 mV | 0.09, 14.5 | 9.5, 14.3 | 16.1, 13.4 | met |
 
-Single runs of the bench `hold` on commit 8e78c77 read 0.487, 0.496 and 0.483 V for V2 at tt, ss_cold and ff_hot. In the whole run at tt the hold did not fall before the end of the bench's window (5.42 us), and the cause is not found yet. The test-mode supply current does not include the test logic, which is not built yet.
+Single runs of the bench `hold` on commit 8e78c77 read 0.487, 0.496 and 0.483 V for V2 at tt, ss_cold and ff_hot. In the whole run at tt the hold never ended: the hold counter's sixth stage missed its toggle at the 32nd edge, so done never rose (doc/notes on the counter's done stage). This is a design fault, not fixed yet. The test-mode supply current does not include the test logic, which is not built yet.
 
 Runs outside CI:
 - Crossed corners (`make crossed`, commit 4f5cb82): every row of the block benches is met at six crossings of process, supply, temperature and passives. doc/crossed_corners.md has the table. It has not been run again since ota1, the integrators' hold and the counter changed.
