@@ -16,7 +16,10 @@ imixn mix iinn -4.925u
 .control
 * The 2 ns step limit shortens the 5 us of power-down to a quarter of its
 * cost. At tt the common modes read within 0.3 mV of a run at 0.2 ns.
-tran 0.2n 5.42u 5.1u 2n
+* Hold falls 1.3 to 2.1 ns after the 32nd falling clock edge (5406.25 ns), and
+* the run ends 0.7 ns before the comparator's first clock after it, because
+* nothing later bears on these rows.
+tran 0.2n 5.4095u 5.1u 2n
 
 * SAMPLED 1 ns BEFORE HOLD FALLS
 meas tran thold when v(xdut.hold)=0.5 fall=1

@@ -56,3 +56,16 @@ The first whole run with trap (commit db440d2) still stopped in six of its 21 ru
 - The `clkgen` deck (clkgen and comp, no rppd) stops as well, so the NaN comes from the kit's MOS model (PSP 103 through OSDI) and not from rppd.
 
 A MOS instance therefore returns NaN at a bias that a switching latch or flop reaches, and once the last accepted point is at that bias no step size converges. Which device and bias was not found. The stop is open: each loop run that meets it gives no figure and fails its row.
+
+## The cause: one NaN iterate that every retry inherits
+
+A diagnostic copy of the kit's PSP 103 source, compiled with OpenVAF outside the project (`--target_cpu generic`, as the kit's own build; the unmodified copy reproduced the stop of the `clkgen` deck at tt to the same instant) and given a `$strobe` that prints an instance's terminal voltages whenever one passes 2 V or a current is not finite, showed what happens at a stop. Nothing of this copy is committed; sign-off uses the kit's models only.
+
+- Newton iterates inside a time step routinely leave the rails by one or two volts and come back, because PSP 103 as compiled has no voltage limiting (no `$limit` in its source), unlike the built-in SPICE MOS models with their fetlim and pnjlim.
+- At the stop (the `clkgen` deck at tt, 0.55 ns after a rising clock edge, a 110 ps step across the flip of the comparator's SR latch), one Newton solve diverged: the SR latch's and the retiming flop's nodes went to 4 V, then 16 V with 1.4 A through a forward-biased junction, then 1e4 V and 1e8 V, where the model's gate-current and junction exponentials overflow and return NaN.
+- ngspice clamps a transient time point's iteration limit to at least 100 (itl4=4 and itl4=100 gave the same stop to the last digit), so a diverging solve runs long enough to reach the overflow.
+- ngspice's OSDI interface evaluates every device at the last iterate (`prev_solve` is CKTrhsOld, with no predictor or saved state as the built-in devices have). After the NaN iterate the step is rejected and retried eight times shorter, but every retry starts from the NaN vector, so every step size fails and the run stops with "timestep too small". The trouble node that ngspice names (clk0, clk1) is only the first node of the netlist.
+
+This explains why the stops are rare (one solve in several hundred thousand), exact for a given deck, and moved but not cured by any option that changes the trajectory. Options that act on the Newton step itself do not reach it: `nodedamping` acts only at the operating point, itl4 is clamped, and pivtol=1e-9 stopped the wake-up deck at its first time point. chgtol=1e-16 and pivtol=1e-9 each still stopped the `clkgen` deck (2.605 us, at 2.3 and 1.2 times the CPU time); reltol=3e-4 ran it through at 1.85 times the CPU time, which CI cannot pay on every loop run.
+
+A second `tran` in the same deck after a stop runs through from a new operating point (tried on the `clkgen` deck with a 0.9 ns step limit), but sign-off voids any run whose log holds an ngspice error, so a retry inside the bench cannot give a figure, and the stop message is not to be hidden. The stops are therefore a defect of the simulator, not of a block, and a row whose run stops stands in signoff/pending with a reason that starts with 'tool:', the figure of the same deck from a single run outside sign-off beside it where one exists.
