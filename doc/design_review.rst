@@ -137,9 +137,9 @@ Cases of the second reading
      - The divider is never switched off, so C1 follows vcm while pd is high.
        The port table states that vref and iref must be valid for a lead time
        before pd falls.
-     - the loop benches start with the references off and raise them about
-       5 us before pd falls, test mode (bench ``supply_test``) included
-     - Fixed. The loop benches run with this lead, and wake-up is met at every corner. The co-simulation is not built yet.
+     - bench ``hold``, which raises the references at the start and releases
+       pd 5.16 us later, at every corner
+     - Fixed. The hold bench runs with this lead, and its common modes are met at every corner. The other loop benches start from the converged power-down state with the references on. The co-simulation is not built yet.
 
 Review of the first cut
 -----------------------
@@ -207,11 +207,10 @@ other block on the schematic.
      - CI took 250 CPU-minutes on 8 cores, more than a 2-core machine can
        finish in 120 minutes.
      - high
-     - Every loop run except wake-up starts from the converged power-down
-       state with the references on, prints vcm and C1 from that state, and
-       releases pd after eight clocks. Wake-up keeps its 5 us of reference
-       lead at a 2 ns step limit, with a breakpoint every 0.2 ns once the
-       clock runs. Test mode carries both windows in one run, and its other
+     - Every loop run starts from the converged power-down state with the
+       references on and releases pd after eight clocks. The 5 us of
+       reference lead is kept by the bench ``hold`` alone, at a 2 ns step
+       limit. Test mode carries both windows in one run, and its other
        corners run outside CI. The hold counter and the comparator's
        retiming flop are now our own static flops of 20 and 24 MOS in place
        of the kit's 34, which cuts 92 MOS from the converter's 679.
