@@ -89,6 +89,9 @@ Runs outside CI:
 | pd | in | CMOS, high = off | power-down |
 | test | in | CMOS | production test: input switches open, itest connected |
 | bs | out | CMOS | bitstream, changes just after the falling clk edge |
+| window_low, window_high | in | CMOS, 8 bits each | test logic: inclusive bounds on the count of ones of bs over 128 clocks (0 to 128) |
+| done | out | CMOS | test logic: rises at the 259th rising clk edge after test rises, once the count is complete, and clears with pd or test low |
+| pass | out | CMOS | test logic: count within the window, valid while done is high |
 
 vref and iref must be valid for at least 5 us before pd falls. The vcm divider is never switched off, so parked C1 charges to vcm while pd is still high (about 0.9 us time constant at the slow corner).
 
