@@ -99,7 +99,9 @@ A positive differential input current (iinp above iinn) raises the density of bs
 
 ## Test mode
 
-With `test` high the input switches open and the itest injector drives +itest/2 into c1p and -itest/2 out of c1n. Each C1 node is then terminated by 20 kOhm to vcm, as the mixer terminates it in normal mode, so the test-mode transfer and full scale (19.7 uA) are the normal ones. Tester currents of 4.925 uA and 14.775 uA (25% and 75% of full scale) ideally give densities of 0.625 and 0.875. Without the termination, R1 and R2 alone would hold C1's common mode, and ota1 with its network has a second stable state with C1 and both outputs near vss. The test logic that counts ones over 128 clocks against the window pins is not built yet. When it is, both flops of its `test` synchroniser must be reset asynchronously by pd, so that every power-down clears the logic and an old pass cannot survive a pd pulse with `test` held high.
+With `test` high the input switches open and the itest injector drives +itest/2 into c1p and -itest/2 out of c1n. Each C1 node is then terminated by 20 kOhm to vcm, as the mixer terminates it in normal mode, so the test-mode transfer and full scale (19.7 uA) are the normal ones. Tester currents of 4.925 uA and 14.775 uA (25% and 75% of full scale) ideally give densities of 0.625 and 0.875. Without the termination, R1 and R2 alone would hold C1's common mode, and ota1 with its network has a second stable state with C1 and both outputs near vss. The test logic (rtl/fadc_test.sv) synchronises `test` with two flops that pd resets asynchronously, so every power-down clears it and an old pass cannot survive a pd pulse with `test` held high. Its clock runs only in test mode, through the kit's clock gate. It waits 128 clocks, counts the ones of bs (sampled on the rising clk edge) over the next 128, and compares the count with the window pins. The gate stays open one clock after `test` falls, so the logic also clears itself when test mode ends.
+
+We check the logic with a reset test in Icarus (bench `logic`, the kit's cell models, `test` held high through pd) and route it with the kit's stock OpenROAD flow (bench `flow`, flow/run.sh, slow and fast corners with a 5% derate). Its bench around the real-number model waits for the model, and its co-simulation beside the transistor loop is not built yet.
 
 ## Building and testing
 
