@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all loop test pytest signoff bench layout crossed sndr-transistor testmode-corners clean
+.PHONY: all loop test pytest signoff bench layout crossed sndr-transistor testmode-corners tight clean
 
 all: loop
 
@@ -24,6 +24,12 @@ crossed: layout
 # LOOP SPECTRUM ON TRANSISTORS, OUTSIDE CI
 sndr-transistor: $(VENV) layout
 	signoff sim sweeps/long.toml sndr --corner $(CORNER) --out build/sndr-$(CORNER)
+
+# STOPPED LOOP RUNS AT A TIGHTER TOLERANCE, OUTSIDE CI
+# make tight BENCH=wakeup CORNER=tt SAMPLES=5
+SAMPLES ?= 0
+tight: $(VENV) layout
+	signoff sim sweeps/tight.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/tight-$(BENCH)-$(CORNER)
 
 # TEST MODE AT SS_COLD AND FF_HOT, OUTSIDE CI
 testmode-corners: layout
