@@ -4,8 +4,9 @@ CONFIG := signoff/adc.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all loop test pytest signoff bench layout crossed sndr-transistor testmode-corners clean
+.PHONY: all loop test pytest signoff bench layout cosim crossed sndr-transistor testmode-corners clean
 
 all: loop
 
@@ -14,7 +15,7 @@ loop:
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 
 # ONE BENCH WHILE DESIGNING
-bench:
+bench: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CROSSED CORNERS, OUTSIDE CI
@@ -44,13 +45,26 @@ build/gds/core.gds: layout/core.tcl layout/extblock.py
 	CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# TEST LOGIC FOR D_COSIM
+# Verilator takes the kit's clock gate with its cell model. vlnggen exits 0
+# even when Verilator fails and names the library after its first .v source,
+# so the rename is the check that the build worked.
+cosim: build/cosim/fadc_test.so
+
+build/cosim/fadc_test.so: rtl/fadc_test.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice -b vlnggen -- --build-jobs 1 -Wno-SPECIFYIGN --top-module fadc_test \
+		$(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v $(CURDIR)/rtl/fadc_test.sv >vlnggen.log 2>&1
+	mv build/cosim/sg13g2_stdcell.so $@ || { cat build/cosim/vlnggen.log >&2; exit 1; }
+
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout cosim
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
