@@ -31,6 +31,11 @@ aout [ddone dpass] [done pass] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an
+* XSPICE device. It is set back, so the loop takes the same steps as in the
+* other loop benches (trtol=1 nearly doubled the CPU time of convert at
+* ss_cold, doc/notes on the bench clock).
+set xtrtol=7
 save clk pd bs done pass
 tran 0.2n 2.12u
 
