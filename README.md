@@ -69,7 +69,9 @@ Rows of the project's own configuration, from the same run:
 | c1_recovery, test mode from a low start | 0.47 to 0.53 V | 0.498 | 0.495 | 0.500 | met |
 | hold_int1_cm, hold_int2_cm, end of the hold | at most 50 mV | 0.09, 14.5 | 9.5, 14.3 | 16.1, 13.4 | met |
 
-Single runs of the bench `hold` on commit 8e78c77 read 0.487, 0.496 and 0.483 V for V2 at tt, ss_cold and ff_hot. In the whole run at tt the hold never ended: the hold counter's sixth stage missed its toggle at the 32nd edge, so done never rose (doc/notes on the counter's done stage). This is a design fault, not fixed yet. The test-mode supply current does not include the test logic, which is not built yet.
+Single runs of the bench `hold` on commit 8e78c77 read 0.487, 0.496 and 0.483 V for V2 at tt, ss_cold and ff_hot. In the whole run at tt the hold never ended: the hold counter's sixth stage missed its toggle at the 32nd edge, so done never rose (doc/notes on the counter's done stage). This is a design fault, not fixed yet. The test-mode supply current does not include the test logic.
+
+A single run of the bench `cosim` at tt on commit 774c634 stopped with a timestep too small at 1.98861 us, 0.33 ns after the 247th rising clk edge after pd falls and 12 edges before done would rise, after 16.4 CPU-minutes. The row has no figure yet. Up to the stop the trace holds 102 ones in clocks 131 to 247 of the count (density 0.872). The run was not repeated, because a stop repeats exactly for the same deck (doc/notes on the bench clock).
 
 Runs outside CI:
 - Crossed corners (`make crossed`, commit 4f5cb82): every row of the block benches is met at six crossings of process, supply, temperature and passives. doc/crossed_corners.md has the table. It has not been run again since ota1, the integrators' hold and the counter changed.
@@ -101,17 +103,20 @@ A positive differential input current (iinp above iinn) raises the density of bs
 
 With `test` high the input switches open and the itest injector drives +itest/2 into c1p and -itest/2 out of c1n. Each C1 node is then terminated by 20 kOhm to vcm, as the mixer terminates it in normal mode, so the test-mode transfer and full scale (19.7 uA) are the normal ones. Tester currents of 4.925 uA and 14.775 uA (25% and 75% of full scale) ideally give densities of 0.625 and 0.875. Without the termination, R1 and R2 alone would hold C1's common mode, and ota1 with its network has a second stable state with C1 and both outputs near vss. The test logic (rtl/fadc_test.sv) synchronises `test` with two flops that pd resets asynchronously, so every power-down clears it and an old pass cannot survive a pd pulse with `test` held high. Its clock runs only in test mode, through the kit's clock gate. It waits 128 clocks, counts the ones of bs (sampled on the rising clk edge) over the next 128, and compares the count with the window pins. The gate stays open one clock after `test` falls, so the logic also clears itself when test mode ends.
 
-We check the logic with a reset test in Icarus (bench `logic`, the kit's cell models, `test` held high through pd) and route it with the kit's stock OpenROAD flow (bench `flow`, flow/run.sh, slow and fast corners with a 5% derate). Its bench around the real-number model waits for the model, and its co-simulation beside the transistor loop is not built yet.
+We check the logic with a reset test in Icarus (bench `logic`, the kit's cell models, `test` held high through pd) and route it with the kit's stock OpenROAD flow (bench `flow`, flow/run.sh, slow and fast corners with a 5% derate). Its bench around the real-number model waits for the model.
+
+The bench `cosim` runs the same RTL beside the transistor loop at typical. The loop is in test mode at 75% (14.775 uA) and starts from the converged power-down state, as in the other loop benches. The logic is one d_cosim instance, compiled by Verilator through ngspice's vlnggen script together with the kit's own model of sg13g2_lgcp_1, which Verilator accepts. It sees the bench's clk, pd and test and the converter's bs through ADC bridges at half the supply, and drives done and pass through DAC bridges. The window pins are tied to 108 and 116, four counts either side of the ideal 112. done rises at the 259th rising clk edge after pd falls (2.08 us), so the run stops at 2.12 us. A d_cosim instance makes ngspice lower trtol from 7 to 1 for the whole circuit, so the bench sets it back (xtrtol) and the loop takes the same steps as in the other loop benches. The bridges load no node. The bench prints `pass = 1` only if pass is high 1 ns after done rises. A run in which done never rises has no figure and fails its row. The count covers clocks 131 to 258 after pd falls, and the bench's post script prints the density of the same bits from the trace.
 
 ## Building and testing
 
-The project needs `signoff`, the sign-off tool installed on this machine, with ngspice 45, Magic, the KLayout Python module under $PYTHON_EXE and the SG13G2 kit under PDK_ROOT. `signoff run` prints the verdict on its last line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off tool installed on this machine, with ngspice 45, Verilator, Magic, the KLayout Python module under $PYTHON_EXE and the SG13G2 kit under PDK_ROOT. `signoff run` prints the verdict on its last line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the loop at typical (bench convert) and prints its densities |
 | `make layout` | draws the core in batch Magic into build/gds/core.gds |
-| `make test` | runs the Python tests, `make layout`, `signoff run signoff/core.toml` and `signoff run signoff/adc.toml` |
+| `make cosim` | compiles the test logic for d_cosim into build/cosim/fadc_test.so |
+| `make test` | runs the Python tests, `make layout`, `make cosim`, `signoff run signoff/core.toml` and `signoff run signoff/adc.toml` |
 | `make bench BENCH=comp CORNER=ss_cold` | one bench at one corner while designing |
 | `make crossed` | block benches at six crossed corners, outside CI |
 | `make testmode-corners` | test mode at ss_cold and ff_hot, outside CI |

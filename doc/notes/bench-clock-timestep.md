@@ -69,3 +69,5 @@ A diagnostic copy of the kit's PSP 103 source, compiled with OpenVAF outside the
 This explains why the stops are rare (one solve in several hundred thousand), exact for a given deck, and moved but not cured by any option that changes the trajectory. Options that act on the Newton step itself do not reach it: `nodedamping` acts only at the operating point, itl4 is clamped, and pivtol=1e-9 stopped the wake-up deck at its first time point. chgtol=1e-16 and pivtol=1e-9 each still stopped the `clkgen` deck (2.605 us, at 2.3 and 1.2 times the CPU time); reltol=3e-4 ran it through at 1.85 times the CPU time, which CI cannot pay on every loop run.
 
 A second `tran` in the same deck after a stop runs through from a new operating point (tried on the `clkgen` deck with a 0.9 ns step limit), but sign-off voids any run whose log holds an ngspice error, so a retry inside the bench cannot give a figure, and the stop message is not to be hidden. The stops are therefore a defect of the simulator, not of a block, and a row whose run stops stands in signoff/pending with a reason that starts with 'tool:', the figure of the same deck from a single run outside sign-off beside it where one exists.
+
+The bench `cosim` (commit 774c634), the test logic in d_cosim beside the loop with trtol set back to 7, stopped at tt at 1.98861 us, 0.33 ns after a rising clock edge, after 16.4 CPU-minutes and 12 clocks before done.
