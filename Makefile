@@ -29,7 +29,7 @@ sndr-transistor: $(VENV) layout
 # STOPPED LOOP RUNS AT A TIGHTER TOLERANCE, OUTSIDE CI
 # make tight BENCH=wakeup CORNER=tt SAMPLES=5
 SAMPLES ?= 0
-tight: $(VENV) layout
+tight: $(VENV) layout cosim
 	signoff sim sweeps/tight.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/tight-$(BENCH)-$(CORNER)
 
 # TEST MODE AT SS_COLD AND FF_HOT, OUTSIDE CI

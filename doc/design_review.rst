@@ -126,9 +126,10 @@ Cases of the second reading
      - Both synchroniser flops are reset asynchronously by pd, so every
        power-down clears the logic. The logic bench gets a pd pulse with
        ``test`` held high.
-     - not built yet: the test logic, its bench and the co-simulation stand in
-       signoff/pending with this rule
-     - Not built yet. The rule is written in the README's test-mode section and in the pending row of the test logic.
+     - bench ``logic`` (reset test in Icarus with ``test`` held high through
+       pd, row ``logic_reset``); the logic's bench around the model waits for
+       the model
+     - Built in rtl/fadc_test.sv: both synchroniser flops are reset by pd, and no output is unknown after reset (0 in ``logic_reset``). A check outside the project's benches, with ideal stimuli, saw a pd pulse with ``test`` held high clear done and pass.
    * - 12
      - If vref and iref return together with pd, parked C1 starts at 0 V and
        charges through the vcm divider, so in test mode OTA1's input common
@@ -147,7 +148,7 @@ Review of the first cut
 Runs of the first cut found the cases below. Each fix that changed the
 architecture (cases 13 and 14) was reviewed by a reviewer who had no part in it,
 who worked concrete cases through the change and reported case 22. Unless a
-row names another run, figures are from the run of ``.ci/run`` in a clean clone of commit db440d2 that the README's results table names, with the core extracted and every
+row names another run, figures are from the run of ``signoff run signoff/adc.toml`` in a clean clone of commit f8a80ae that the README's results table names, with the core extracted and every
 other block on the schematic.
 
 .. list-table::
@@ -176,7 +177,7 @@ other block on the schematic.
      - bench ``supply_test`` (25% then 75% in one run, rows ``test_density``
        and ``supply_test_current`` at tt), bench ``c1_recovery`` (a low start
        in test mode, every corner), and ``make testmode-corners`` outside CI
-     - Met at tt: densities 0.625 and 0.875, error 0 (row ``test_density``), 341 uA in test mode. C1 returns to 0.496, 0.492 and 0.497 V from the low start. Outside CI (``make testmode-corners``, ff671cf) ff_hot gives 0, but ss_cold gives 0.078 (0.578 and 0.953), which misses the 0.05 of the typical row; the cause is not found.
+     - At tt the run of commit f8a80ae stopped in the simulator (case 24), and the row stands in signoff/pending; the run on commit db440d2 read densities 0.625 and 0.875, error 0.016, and 352 uA. C1 returns to 0.498, 0.495 and 0.500 V from the low start. Outside CI (``make testmode-corners``, commit f8a80ae, reltol=1e-4) ss_cold reads 0.641 and 0.906 and ff_hot 0.625 and 0.844, error 0.031 at both, within the 0.05 of the typical row. The 0.078 at ss_cold on commit ff671cf is gone since the integrators' and ota1's start-up fixes (cases 22 and 23); it was not traced further.
    * - 14
      - In hold each integrator's output was shorted to its own virtual ground
        and parked on its CMFB reference, so the CMFB had no authority and the
@@ -188,7 +189,7 @@ other block on the schematic.
        parked on the references in power-down only.
      - bench ``hold``, rows ``hold_vcm``, ``hold_c1_cm`` and ``hold_v2_cm``
        (0.47 to 0.53 V at every corner)
-     - V2 missed its band at ss_cold (0.541 V) because ota1's outputs collapsed to vss after pd fell (case 23). After that fix, single runs on commit 8e78c77 read vcm 0.495, 0.494 and 0.495 V and V2 0.487, 0.496 and 0.483 V at tt, ss_cold and ff_hot. In the whole run ff_hot read 0.495 and 0.483 V, ss_cold stopped in the simulator (case 24), and at tt hold never fell, because the hold counter's sixth stage missed its toggle at the 32nd edge (doc/notes on the counter's done stage, not fixed yet). The three rows stand in signoff/pending.
+     - Met at every corner: vcm 0.495, 0.493 and 0.495 V, C1 0.495, 0.494 and 0.495 V, V2 0.487, 0.496 and 0.483 V at tt, ss_cold and ff_hot. V2 had missed its band at ss_cold (0.541 V) until ota1's start-up fix (case 23), and at tt the hold never ended until the counter's fix (case 25).
    * - 15
      - Third harmonic in the loop: at ff_hot a -6 dBFS 187.5 kHz tone gave
        52.6 dB of signal to quantization noise and distortion in 1 MHz (H3
@@ -202,7 +203,7 @@ other block on the schematic.
        take the first part of each step. int1 now draws about 130 uA.
      - bench ``int1``, row ``int1_excursion`` (70 mV, 2 n UT, at every
        corner), and ``make sndr-transistor`` outside CI
-     - Row ``int1_excursion`` met: 40.4, 29.4 and 57.5 mV, and 28.7 to 59.4 mV at the six crossed corners (doc/crossed_corners.md, commit 4f5cb82). The loop spectrum with the first-cut int1 read 51.9 dB at ff_hot (commit c1f04b7). Every spectrum run with the resized int1 (commits c4ab6fe and 150c744, tt and ff_hot) stopped in the simulator between 1.5 and 9.2 us (case 24), so the repair has no spectrum yet.
+     - Row ``int1_excursion`` met: 40.4, 29.4 and 57.5 mV (see doc/crossed_corners.md for the crossed corners). The loop spectrum with the first-cut int1 read 51.9 dB at ff_hot (commit c1f04b7). Every spectrum run with the resized int1 at the default tolerance (commits c4ab6fe and 150c744, tt and ff_hot) stopped in the simulator between 1.5 and 9.2 us (case 24). SPECTRUM_RESULT
    * - 16
      - CI took 250 CPU-minutes on 8 cores, more than a 2-core machine can
        finish in 120 minutes.
@@ -215,7 +216,7 @@ other block on the schematic.
        retiming flop are now our own static flops of 20 and 24 MOS in place
        of the kit's 34, which cuts 92 MOS from the converter's 679.
      - the CI run itself
-     - 184 CPU-minutes and 38 minutes on 8 cores (234 and 41 before the flops were replaced), under the 200 CPU-minutes that a 2-core machine can finish in 120 minutes. A wake-up run at tt fell from 11.0 to 8.9 CPU-minutes with the counter alone (doc/notes on the counter's cost). Six loop runs stopped early in the simulator (case 24), so a run where all finish will cost somewhat more.
+     - CI_COST
    * - 17
      - odac's 4:1 source mirror multiplied the bias chain's noise, and .noise
        gave 8.3 nA from 10 kHz to 1 MHz at ss_cold, most of it from odac.
@@ -293,13 +294,28 @@ other block on the schematic.
        stopped: two wake-up mismatch samples, ``convert`` and ``supply`` at
        tt, and ``hold`` and ``clkgen`` at ss_cold.
      - high
-     - Open. The stops come where a latch or a flop switches, and with
-       ``set ngdebug`` the iterations before a stop give a NaN solution, so a
-       MOS model instance returns NaN there. The bench clock, cshunt, the
-       solver, abstol, trap and our own flops in place of the kit's were
-       tried and each only moved the stops (doc/notes on the bench clock).
-       reltol=1e-4 or first-order gear ran the short decks through at twice
-       the CPU time, which was not tried on the whole run.
-     - every loop run in CI, and two short decks that stop within a minute
-       (``clkgen`` at tt, and ``wakeup`` at ss_cold on commit 8a02a0f)
-     - Open: the rows of the stopped runs stand in signoff/pending with the figures of the runs that finished.
+     - None in the circuit. A Newton solve that steps across the switching
+       of a node of about 1 fF diverges, the kit's PSP model (OSDI, with no
+       voltage limiting) overflows to NaN, and ngspice restarts every smaller
+       step from that NaN iterate (doc/notes on the bench clock). A charge
+       tolerance of 1 fC (chgtol=1e-15) lets the step control see those
+       nodes: 0 of 6 short decks and 0 of the 5 stopped wake-up decks
+       stopped, against 3 of 6 at the default, at about 1.45 times the CPU
+       time of a loop run, which CI cannot pay (case 16).
+     - every loop run in CI; ``make tight`` (sweeps/tight.toml, chgtol=1e-15)
+       outside CI for the decks that stopped
+     - Open: 11 of the 24 loop runs of commit f8a80ae stopped, and their rows stand in signoff/pending with reasons that start with 'tool:', beside the figures at chgtol=1e-15.
+   * - 25
+     - The hold counter's sixth stage (done) missed its toggle at the 32nd
+       edge in the bench ``hold`` at tt, so the counter wrapped and the
+       converter never left the hold. In the moment when a stage's clock has
+       risen and its inverted clock has not yet fallen, the slave's keeper
+       and gate joined master to the old q, and the minimum-length keeper
+       pulled master over against its nor.
+     - high
+     - The four keepers of ``counterflop`` are long devices (0.15/0.5 um),
+       weaker than the gates and the nor. The bench ``hold`` ends before the
+       comparator's first clock after hold falls.
+     - bench ``hold`` (its rows), bench ``clkgen`` (``hold_clocks``, every
+       corner)
+     - Met in ``hold``: hold falls after 32 clocks at every corner (doc/notes on the counter's done stage). The old flop counted 32 at a 0.2 ns step limit and missed at 2 ns, so the margin had depended on the step size. ``clkgen`` counted 32 at ff_hot, and its runs at tt and ss_cold stopped in the simulator (case 24).

@@ -27,35 +27,39 @@ The cells are in cells/ (one block a file), the modulator and the top level `fad
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit db440d2 on this machine (38 min 3 s on 8 cores, 184 CPU-minutes, with two spectrum runs beside it). A second run on commit ace1c03, which changed only signoff/pending and the documents, printed the same figures and ended SIGNOFF OPEN (36 min 29 s, 190 CPU-minutes). The core is extracted and every other block is on the schematic. Rows marked open stand in signoff/pending.
+The figures below come from `signoff run signoff/adc.toml` in a clean clone of commit f8a80ae on this machine (64 minutes on 4 cores, 205 CPU-minutes, other runs sharing the machine). The core is extracted and every other block is on the schematic. Rows marked open stand in signoff/pending.
 
-Six of the loop runs stopped in the simulator with a timestep too small and gave no figure. A MOS model instance returns NaN where a latch or a flop switches, and the cause is still open (doc/notes on the bench clock). Each of those rows is open with the figures of the runs that finished.
+Eleven of the 24 loop runs stopped in the simulator with a timestep too small and gave no figure. A Newton solve diverges where a latch or a flop switches, the kit's MOS model returns NaN, and ngspice restarts every smaller step from that NaN (doc/notes on the bench clock). The rows of those runs are open with the figures of the runs that finished, and with the figures of the same decks at a charge tolerance of 1 fC, which ran through every stopped deck tried so far, outside CI.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| wakeup, density error at clocks 129 to 192 | at most 0.05 | 0 | 0 | 0 | met |
-| wakeup_mismatch, five samples at tt | at most 0.05 | 0.016, 0.016, 0, then two stops | | | open |
-| convert, worst density error at -50%, 0 and +50% | at most 0.05 | stopped at 2.934 us | 0.031 | 0.016 | open |
-| blocker, -50% under 8 MHz at twice full scale | at most 0.05 | 0.016 | | | met |
+| wakeup, density error at clocks 129 to 192 | at most 0.05 | stopped (0 at chgtol=1e-15) | 0.016 | stopped (0.016 at chgtol=1e-15) | open, tool |
+| wakeup_mismatch, five samples at tt | at most 0.05 | 2 and 3 read 0.016 and 0; 1, 4 and 5 stopped (0, 0, 0.016 at chgtol=1e-15) | | | open, tool |
+| convert, worst density error at -50%, 0 and +50% | at most 0.05 | stopped | 0.016 | stopped | open, tool |
+| blocker, -50% under 8 MHz at twice full scale | at most 0.05 | stopped | | | open, tool |
 | ota1_pm_dm, extracted core | at least 55 deg | 67.6 | 63.3 | 76.7 | met |
 | ota1_pm_cm, extracted core | at least 45 deg | 65.1 | 66.4 | 63.9 | met |
 | int_pm_dm, worse of int1 and int2 | at least 55 deg | 67.4 | 64.9 | 64.1 | met |
 | int_pm_cm, worse of int1 and int2 | at least 45 deg | 57.6 | 55.4 | 54.4 | met |
-| supply_current, clocks 49 to 112 | at most 500 uA | stopped at 0.903 us | | | open |
+| supply_current, clocks 49 to 112 | at most 500 uA | 361.5 | | | met |
 | pd_current, references off, clock running | at most 2 uA | | | 0.74 | met |
+| logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
+| logic setup and hold slack, slow and fast, 5% derate | at least 0 ns | 2.165, 0.274 (slow); 2.611, 0.116 (fast) | | | met |
+| logic_route, routing violations | 0 | 0 | | | met |
+| cosim, test logic beside the loop at 75% | pass | stopped at 1.989 us | | | open, tool |
 | stf_3m3, sndr, model_agreement, droop, sndr_64 | | | | | open, the model is not built |
-| logic rows and cosim | | | | | open, the test logic is not built |
+| logic_failures, logic_cases | | | | | open, their bench needs the model |
 
-The supply current read 352 uA and 363 uA at tt in single runs of the bench `supply` on commits 150c744 and 8e78c77, well under the limit but over the 250 uA of the plan. int1 alone draws about 130 uA since it was resized against slewing.
+The logic rows come from single runs of the benches `logic` and `flow` (`signoff sim`), which the sign-off run above did not yet include, and the cosim figure from a single run of the bench `cosim`. The supply current is over the 250 uA of the plan but well under the limit. int1 alone draws about 130 uA since it was resized against slewing.
 
 Rows of the project's own configuration, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | comp_delay, 1 mV input | at most 3500 ps | 584 | 1259 | 389 | met |
-| comp_edge_spread, 1 mV against 300 mV | at most 5 ps | 0.1 | 0.3 | 0 | met |
-| hold_clocks and hold_clocks_after_pd, bench clkgen | exactly 32 | 32, 32 | stopped at 0.126 us | 32, 32 | open |
-| hold_lead and clkgen_quiet, bench clkgen | at least 0 ps, at most 60 mV | met | stopped | met | open |
+| comp_edge_spread, 1 mV against 300 mV | at most 5 ps | 0.2 | 0.3 | 0 | met |
+| hold_clocks and hold_clocks_after_pd, bench clkgen | exactly 32 | stopped | stopped | 32, 32 | open, tool |
+| hold_lead and clkgen_quiet, bench clkgen | at least 0 ps, at most 60 mV | stopped | stopped | 3108 ps, 14.4 mV | open, tool |
 | int1_excursion, virtual-ground step at x = 0.75 | at most 70 mV | 40.4 | 29.4 | 57.5 | met |
 | int1_headroom at x = 0.75 | at least 0 uA | 30.8 | 32.3 | 28.8 | met |
 | ota1_out_cm, int1_out_cm, int2_out_cm | 25, 50, 50 mV | 4.3, 11.4, 14.2 | 4.0, 12.6, 15.8 | 1.0, 10.2, 12.8 | met |
@@ -63,15 +67,15 @@ Rows of the project's own configuration, from the same run:
 | pd_cells, sum of the cells alone | at most 2000 nA | | | 665 | met |
 | noise, 10 kHz to 1 MHz, input referred (estimate from .noise) | at most 4 nA | 3.47 | 3.27 | 3.78 | met |
 | odac_start, IFS error after the hold | at most 3% | 1.16 | 0.81 | 2.40 | met |
-| test_density, worse of 25% and 75% | at most 0.05 | 0.016 | | | met |
-| supply_test_current, test mode at 75% | at most 500 uA | 352 | | | met |
-| hold_vcm, hold_c1_cm and hold_v2_cm, end of the hold | 0.47 to 0.53 V | hold never fell (counter) | stopped at 5.283 us | 0.495, 0.495, 0.483 | open |
+| test_density, worse of 25% and 75% | at most 0.05 | stopped | | | open, tool |
+| supply_test_current, test mode at 75% | at most 500 uA | stopped | | | open, tool |
+| hold_vcm, end of the hold | 0.47 to 0.53 V | 0.495 | 0.493 | 0.495 | met |
+| hold_c1_cm, end of the hold | 0.47 to 0.53 V | 0.495 | 0.494 | 0.495 | met |
+| hold_v2_cm, end of the hold | 0.47 to 0.53 V | 0.487 | 0.496 | 0.483 | met |
 | c1_recovery, test mode from a low start | 0.47 to 0.53 V | 0.498 | 0.495 | 0.500 | met |
 | hold_int1_cm, hold_int2_cm, end of the hold | at most 50 mV | 0.09, 14.5 | 9.5, 14.3 | 16.1, 13.4 | met |
 
-Single runs of the bench `hold` on commit 8e78c77 read 0.487, 0.496 and 0.483 V for V2 at tt, ss_cold and ff_hot. In the whole run at tt the hold never ended: the hold counter's sixth stage missed its toggle at the 32nd edge, so done never rose (doc/notes on the counter's done stage). This is a design fault, not fixed yet. The test-mode supply current does not include the test logic.
-
-A single run of the bench `cosim` at tt on commit 774c634 stopped with a timestep too small at 1.98861 us, 0.33 ns after the 247th rising clk edge after pd falls and 12 edges before done would rise, after 16.4 CPU-minutes. The row has no figure yet. Up to the stop the trace holds 102 ones in clocks 131 to 247 of the count (density 0.872). The run was not repeated, because a stop repeats exactly for the same deck (doc/notes on the bench clock).
+The hold counter's sixth stage missed its toggle at the 32nd edge in the run on commit db440d2, so the hold never ended at tt. Its keepers are now long devices, and hold ends after 32 clocks at every corner (doc/notes on the counter's done stage). The test-mode supply current does not include the test logic.
 
 Runs outside CI:
 - Crossed corners (`make crossed`, commit 4f5cb82): every row of the block benches is met at six crossings of process, supply, temperature and passives. doc/crossed_corners.md has the table. It has not been run again since ota1, the integrators' hold and the counter changed.

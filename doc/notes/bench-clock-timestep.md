@@ -71,3 +71,21 @@ This explains why the stops are rare (one solve in several hundred thousand), ex
 A second `tran` in the same deck after a stop runs through from a new operating point (tried on the `clkgen` deck with a 0.9 ns step limit), but sign-off voids any run whose log holds an ngspice error, so a retry inside the bench cannot give a figure, and the stop message is not to be hidden. The stops are therefore a defect of the simulator, not of a block, and a row whose run stops stands in signoff/pending with a reason that starts with 'tool:', the figure of the same deck from a single run outside sign-off beside it where one exists.
 
 The bench `cosim` (commit 774c634), the test logic in d_cosim beside the loop with trtol set back to 7, stopped at tt at 1.98861 us, 0.33 ns after a rising clock edge, after 16.4 CPU-minutes and 12 clocks before done.
+
+## Charge tolerance
+
+In the whole run of `signoff run signoff/adc.toml` on commit f8a80ae (a clean clone, 4 cores) 11 of the 24 runs with a running clock stopped: wake-up at tt and ff_hot and mismatch samples 1, 4 and 5, `convert` at tt and ff_hot, `blocker`, `supply_test`, and `clkgen` at tt and ss_cold. That is about one stop in 300 clocks of conversion.
+
+The steps that diverge cross the switching of nodes of 0.5 to 1 fF in the comparator's latches and the flops (a 110 ps step across the SR latch's flip, 170 to 200 ps steps across the whole ripple of the hold counter in the bench `hold`, with trapezoidal ringing on the counter's nodes). ngspice's truncation-error control takes the larger of reltol times a device's charge and chgtol, and the default chgtol of 1e-14 C is ten times the charge of such a node at 1 V, so the step control does not see them and steps across their transitions. With chgtol=1e-15 it does.
+
+We measured the stop rate on the `clkgen` deck at tt (clkgen and the comparator, 2.9 us, 380 decisions), with six comparator inputs from -1 mV to +0.8 mV:
+
+| Options | Runs stopped | CPU time of a run that finished |
+|---|---|---|
+| method=trap (sign-off) | 3 of 6 | 93 to 97 s |
+| method=trap reltol=3e-4 | 1 of 6 | 98 to 104 s |
+| method=trap chgtol=1e-15 | 0 of 6 | 93 to 106 s |
+
+The five wake-up decks of commit f8a80ae that stopped (tt, ff_hot, samples 1, 4 and 5) all ran through with chgtol=1e-15 added, and read density errors of 0, 0.016, 0, 0 and 0.016. A wake-up deck that finishes at the default (sample 2) took 547 CPU-seconds at the default and 791 with chgtol=1e-15, on the same loaded machine, so the cure costs about 45% on a loop run.
+
+Sign-off keeps the default for now. The whole run on commit f8a80ae took 205 CPU-minutes (12,294 s of user time, 64 minutes on 4 cores while other runs shared the machine) with 11 runs stopped early, and a run in which every loop run finishes would take about 250 at the default and about 350 at chgtol=1e-15, more than a 2-core machine can finish in 120 minutes. The rows of the stopped runs stand in signoff/pending with reasons that start with 'tool:', beside the figures of the same decks at chgtol=1e-15 from `make tight` (sweeps/tight.toml), outside CI.
