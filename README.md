@@ -78,9 +78,10 @@ Rows of the project's own configuration, from the same run:
 The hold counter's sixth stage missed its toggle at the 32nd edge in the run on commit db440d2, so the hold never ended at tt. Its keepers are now long devices, and hold ends after 32 clocks at every corner (doc/notes on the counter's done stage). The test-mode supply current does not include the test logic.
 
 Runs outside CI:
-- Crossed corners (`make crossed`, commit 4f5cb82): every row of the block benches is met at six crossings of process, supply, temperature and passives. doc/crossed_corners.md has the table. It has not been run again since ota1, the integrators' hold and the counter changed.
-- Test mode at ss_cold and ff_hot (`make testmode-corners`, commit ff671cf): density error 0.078 at ss_cold (0.578 and 0.953 against 0.625 and 0.875), which misses the 0.05 of the typical row, and 0 at ff_hot. The cause is not found yet.
-- Loop spectrum (`make sndr-transistor`, -6 dBFS 187.5 kHz, 2048 clocks after 256, Hann window, devices silent) on commit c1f04b7, with the first-cut int1: 51.9 dB at ff_hot, tone at -6.7 dBFS. Every later attempt at tt and ff_hot (commits c4ab6fe and 150c744) stopped in the simulator between 1.5 and 9.2 us.
+- Crossed corners (`make crossed`, commit CROSSED_COMMIT): CROSSED_RESULT doc/crossed_corners.md has the table.
+- Test mode at ss_cold and ff_hot (`make testmode-corners`, commit f8a80ae, reltol=1e-4): density error 0.031 at both (0.641 and 0.906 at ss_cold, 0.625 and 0.844 at ff_hot, against 0.625 and 0.875), within the 0.05 of the typical row. The supply current in test mode reads 345 and 360 uA.
+- Stopped loop runs at a charge tolerance of 1 fC (`make tight BENCH=... CORNER=...`, sweeps/tight.toml, the decks of commit f8a80ae): TIGHT_RESULT
+- Loop spectrum (`make sndr-transistor`, -6 dBFS 187.5 kHz, 2048 clocks after 256, Hann window, devices silent): SNDR_RESULT
 
 ## Ports
 
