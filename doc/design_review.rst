@@ -203,7 +203,7 @@ other block on the schematic.
        take the first part of each step. int1 now draws about 130 uA.
      - bench ``int1``, row ``int1_excursion`` (70 mV, 2 n UT, at every
        corner), and ``make sndr-transistor`` outside CI
-     - Row ``int1_excursion`` met: 40.4, 29.4 and 57.5 mV (see doc/crossed_corners.md for the crossed corners). The loop spectrum with the first-cut int1 read 51.9 dB at ff_hot (commit c1f04b7). Every spectrum run with the resized int1 at the default tolerance (commits c4ab6fe and 150c744, tt and ff_hot) stopped in the simulator between 1.5 and 9.2 us (case 24). SPECTRUM_RESULT
+     - Row ``int1_excursion`` met: 40.4, 29.4 and 57.5 mV (see doc/crossed_corners.md for the crossed corners). The loop spectrum with the first-cut int1 read 51.9 dB at ff_hot (commit c1f04b7). Every spectrum run with the resized int1 at the default tolerance (commits c4ab6fe and 150c744, tt and ff_hot) stopped in the simulator between 1.5 and 9.2 us (case 24). No spectrum of the repair is recorded yet.
    * - 16
      - CI took 250 CPU-minutes on 8 cores, more than a 2-core machine can
        finish in 120 minutes.
@@ -216,7 +216,7 @@ other block on the schematic.
        retiming flop are now our own static flops of 20 and 24 MOS in place
        of the kit's 34, which cuts 92 MOS from the converter's 679.
      - the CI run itself
-     - CI_COST
+     - The whole sign-off run on commit f8a80ae took 205 CPU-minutes (64 minutes on 4 cores, beside other runs) with 11 loop runs stopped early, and the test logic's flow and co-simulation add about 3 and 16. A run in which every loop run finishes would take about 250 CPU-minutes at the default tolerance and about 350 at chgtol=1e-15 (case 24), above the 200 CPU-minutes that a 2-core machine can finish in 120 minutes. The CPU time of each loop run is in doc/notes on the bench clock.
    * - 17
      - odac's 4:1 source mirror multiplied the bias chain's noise, and .noise
        gave 8.3 nA from 10 kHz to 1 MHz at ss_cold, most of it from odac.

@@ -89,3 +89,19 @@ We measured the stop rate on the `clkgen` deck at tt (clkgen and the comparator,
 The five wake-up decks of commit f8a80ae that stopped (tt, ff_hot, samples 1, 4 and 5) all ran through with chgtol=1e-15 added, and read density errors of 0, 0.016, 0, 0 and 0.016. A wake-up deck that finishes at the default (sample 2) took 547 CPU-seconds at the default and 791 with chgtol=1e-15, on the same loaded machine, so the cure costs about 45% on a loop run.
 
 Sign-off keeps the default for now. The whole run on commit f8a80ae took 205 CPU-minutes (12,294 s of user time, 64 minutes on 4 cores while other runs shared the machine) with 11 runs stopped early, and a run in which every loop run finishes would take about 250 at the default and about 350 at chgtol=1e-15, more than a 2-core machine can finish in 120 minutes. The rows of the stopped runs stand in signoff/pending with reasons that start with 'tool:', beside the figures of the same decks at chgtol=1e-15 from `make tight` (sweeps/tight.toml), outside CI.
+
+Wall time of each run that finished in that whole run (4 runs at a time on a loaded 8-core machine, so about 1.2 times the CPU time):
+
+| Bench | Corner | Seconds |
+|---|---|---|
+| convert | ss_cold | 1808 |
+| wakeup | tt samples 2 and 3, ss_cold | 847, 849, 729 |
+| supply | tt | 697 |
+| powerdown | ff_hot | 359 |
+| comp | tt, ss_cold, ff_hot | 297, 327, 332 |
+| hold | tt, ss_cold, ff_hot | 201, 230, 150 |
+| c1_recovery | tt, ss_cold, ff_hot | 112, 134, 136 |
+| int1 | tt, ss_cold, ff_hot | 116, 100, 119 |
+| clkgen | ff_hot | 95 |
+
+The co-simulation (bench `cosim`, 2.12 us) took 16.4 CPU-minutes in a single run at tt that stopped at 1.989 us, and the flow of the test logic about 3.
