@@ -86,9 +86,9 @@ Findings of the first review
      - The first clock gate is a NAND with pd. The hold counter counts on
        falling edges, so hold changes only while clk is low. ``test`` is
        synchronised by two flops.
-     - row ``pd_current`` with the bench clock running. The test synchroniser
-       and its logic bench are not built yet and stand in signoff/pending.
-     - Row ``pd_current`` is met with the bench clock running (0.74 uA at ff_hot). The hold counter and the gated comparator clock are in clkgen. The test synchroniser is not built yet.
+     - row ``pd_current`` with the bench clock running, and the test logic's
+       bench ``logic`` (reset test) and bench ``cosim``
+     - Row ``pd_current`` is met with the bench clock running (0.74 uA at ff_hot). The hold counter and the gated comparator clock are in clkgen. The test synchroniser is built (rtl/fadc_test.sv, two flops behind the kit's clock gate, reset by pd). Its bench around the model waits for the model.
    * - 9
      - Budget lines for the clock, drivers, odac and the test logic were too
        low.
@@ -96,7 +96,7 @@ Findings of the first review
      - Lines revised to 250 uA active and about 330 uA in test mode.
      - row ``supply_current`` and bench ``supply_test`` (test mode, 75%
        tester current)
-     - Met: 252 uA at tt (row ``supply_current``). In test mode at 75% tester current the first cut drew 206 uA, and the loop sat at density 1 after about 70 clocks (case 14). With the test termination it draws 258 uA at tt (row ``supply_test_current``), the test logic not included because it is not built.
+     - Met, above the plan's line: 361.5 uA at tt (row ``supply_current``, limit 500 uA), 252 uA in the first cut. int1 alone draws about 130 uA since it was resized against slewing (case 15), and the bias and odac about 10 uA more since their noise fix (case 17). In test mode the run at tt stopped in the simulator (case 24); the same deck at chgtol=1e-15 reads 351.9 uA, and the run on commit db440d2 read 352 uA. The test logic is not in these currents.
    * - 10
      - Read as 5% of the input full scale, the wake-up limit allowed only
        1.6 counts of 64.
@@ -216,7 +216,7 @@ other block on the schematic.
        retiming flop are now our own static flops of 20 and 24 MOS in place
        of the kit's 34, which cuts 92 MOS from the converter's 679.
      - the CI run itself
-     - The whole sign-off run on commit f8a80ae took 205 CPU-minutes (64 minutes on 4 cores, beside other runs) with 11 loop runs stopped early, and the test logic's flow and co-simulation add about 3 and 16. A run in which every loop run finishes would take about 250 CPU-minutes at the default tolerance and about 350 at chgtol=1e-15 (case 24), above the 200 CPU-minutes that a 2-core machine can finish in 120 minutes. The CPU time of each loop run is in doc/notes on the bench clock.
+     - The whole sign-off run on commit f8a80ae took 205 CPU-minutes (64 minutes on 4 cores, beside other runs) with 11 loop runs stopped early, and the test logic's flow and co-simulation add about 3 and 16. The run of ``.ci/run`` on commit 855f306 took 227 CPU-minutes and 42 minutes 38 seconds on 8 cores, with two spectrum runs beside it. A run in which every loop run finishes would take about 250 CPU-minutes at the default tolerance and about 350 at chgtol=1e-15 (case 24), above the 200 CPU-minutes that a 2-core machine can finish in 120 minutes. The CPU time of each loop run is in doc/notes on the bench clock.
    * - 17
      - odac's 4:1 source mirror multiplied the bias chain's noise, and .noise
        gave 8.3 nA from 10 kHz to 1 MHz at ss_cold, most of it from odac.

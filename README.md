@@ -2,7 +2,7 @@
 
 A current-mode filtering delta-sigma ADC on IHP SG13G2 for the I branch of a duty-cycled 2.4 GHz receiver. The mixer's output current is filtered and digitised in one loop: a current-driven biquad whose feedback resistor is an embedded second-order, 1-bit continuous-time modulator with a current DAC, so the loop itself rejects blockers. The output is a 128 MHz bitstream. The target is 58 dB SNDR in 1 MHz from one 1.08 to 1.32 V supply over -20 to 85 C, at 250 uA.
 
-Every analog block exists as transistors on the kit, and the whole loop converts in ngspice at the three sign-off corners. The core (ota1 with R1, C1, R2 and C2) is drawn and extracted, and every loop bench uses its extracted netlist (see doc/core_layout.md). The model, the test logic and their checks are still to come (see signoff/pending).
+Every analog block exists as transistors on the kit, and the whole loop converts in ngspice at the three sign-off corners. The core (ota1 with R1, C1, R2 and C2) is drawn and extracted, and every loop bench uses its extracted netlist (see doc/core_layout.md). The test-mode logic is written in SystemVerilog and routed with the kit's stock OpenROAD flow. The real-number model and the checks that need it are still to come (see signoff/pending).
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ The cells are in cells/ (one block a file), the modulator and the top level `fad
 
 ## Results
 
-The figures below come from `signoff run signoff/adc.toml` in a clean clone of commit f8a80ae on this machine (64 minutes on 4 cores, 205 CPU-minutes, other runs sharing the machine). The core is extracted and every other block is on the schematic. Rows marked open stand in signoff/pending.
+The figures below come from `signoff run signoff/adc.toml` in a clean clone of commit f8a80ae on this machine (64 minutes on 4 cores, 205 CPU-minutes, other runs sharing the machine). A run of `.ci/run` in a clean clone of commit 855f306, which adds the test logic's benches and changes no loop deck, printed the same figures and stops, with the logic rows below, and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the converter (42 min 38 s on 8 cores, 227 CPU-minutes, with two spectrum runs beside it). The core is extracted and every other block is on the schematic. Rows marked open stand in signoff/pending.
 
 Eleven of the 24 loop runs stopped in the simulator with a timestep too small and gave no figure. A Newton solve diverges where a latch or a flop switches, the kit's MOS model returns NaN, and ngspice restarts every smaller step from that NaN (doc/notes on the bench clock). The rows of those runs are open with the figures of the runs that finished, and with the figures of the same decks at a charge tolerance of 1 fC, which ran through every stopped deck tried so far, outside CI.
 
@@ -50,7 +50,7 @@ Eleven of the 24 loop runs stopped in the simulator with a timestep too small an
 | stf_3m3, sndr, model_agreement, droop, sndr_64 | | | | | open, the model is not built |
 | logic_failures, logic_cases | | | | | open, their bench needs the model |
 
-The logic rows come from single runs of the benches `logic` and `flow` (`signoff sim`), which the sign-off run above did not yet include, and the cosim figure from a single run of the bench `cosim`. The supply current is over the 250 uA of the plan but well under the limit. int1 alone draws about 130 uA since it was resized against slewing.
+The logic and cosim rows come from the run of `.ci/run` on commit 855f306. The supply current is over the 250 uA of the plan but well under the limit. int1 alone draws about 130 uA since it was resized against slewing.
 
 Rows of the project's own configuration, from the same run:
 
