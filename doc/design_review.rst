@@ -203,7 +203,7 @@ other block on the schematic.
        take the first part of each step. int1 now draws about 130 uA.
      - bench ``int1``, row ``int1_excursion`` (70 mV, 2 n UT, at every
        corner), and ``make sndr-transistor`` outside CI
-     - Row ``int1_excursion`` met: 40.4, 29.4 and 57.5 mV (see doc/crossed_corners.md for the crossed corners). The loop spectrum with the first-cut int1 read 51.9 dB at ff_hot (commit c1f04b7). Every spectrum run with the resized int1 at the default tolerance (commits c4ab6fe and 150c744, tt and ff_hot) stopped in the simulator between 1.5 and 9.2 us (case 24). At reltol=1e-4 (``make sndr-transistor``, commit f8a80ae) the resized int1 gives 63.2 dB at ff_hot, against 51.9 dB before. No run at tt is recorded yet.
+     - Row ``int1_excursion`` met: 40.4, 29.4 and 57.5 mV (see doc/crossed_corners.md for the crossed corners). The loop spectrum with the first-cut int1 read 51.9 dB at ff_hot (commit c1f04b7). Every spectrum run with the resized int1 at the default tolerance (commits c4ab6fe and 150c744, tt and ff_hot) stopped in the simulator between 1.5 and 9.2 us (case 24). At reltol=1e-4 (``make sndr-transistor``, commit f8a80ae) the resized int1 gives 63.2 dB at ff_hot, against 51.9 dB before, and 59.3 dB at tt.
    * - 16
      - CI took 250 CPU-minutes on 8 cores, more than a 2-core machine can
        finish in 120 minutes.

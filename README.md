@@ -81,7 +81,7 @@ Runs outside CI:
 - Crossed corners (`make crossed`, commit 807ebf1, chgtol=1e-15): every row of the block benches is met at six crossings of process, supply, temperature and passives, and the run ended SIGNOFF PASS. The tightest margins are the integrators' common-mode phase margin at slow MOS with fast passives (46.6 deg against 45) and the noise at fast MOS with slow passives (3.93 nA against 4). doc/crossed_corners.md has the table.
 - Test mode at ss_cold and ff_hot (`make testmode-corners`, commit f8a80ae, reltol=1e-4): density error 0.031 at both (0.641 and 0.906 at ss_cold, 0.625 and 0.844 at ff_hot, against 0.625 and 0.875), within the 0.05 of the typical row. The supply current in test mode reads 345 and 360 uA.
 - Stopped loop runs at a charge tolerance of 1 fC (`make tight BENCH=... CORNER=...`, sweeps/tight.toml, the decks of commit f8a80ae): every deck that stopped in sign-off ran through. Wake-up reads 0 at tt and 0.016 at ff_hot, and 0, 0 and 0.016 for mismatch samples 1, 4 and 5 (the sign-off decks with the option added, run by hand). `convert` reads 0.016 at tt and ff_hot (0.250, 0.516 and 0.750), `blocker` 0.016, test mode 0 (0.625 and 0.875) at 351.9 uA, `clkgen` 32 clocks at tt and ss_cold, and `cosim` passes (done at 2.084 us with pass high, density 0.867 against 0.875).
-- Loop spectrum (`make sndr-transistor`, -6 dBFS 187.5 kHz, 2048 clocks after 256, Hann window, devices silent): on commit c1f04b7, with the first-cut int1, 51.9 dB at ff_hot, tone at -6.7 dBFS. Runs with the resized int1 at the default tolerance (commits c4ab6fe and 150c744, tt and ff_hot) stopped in the simulator between 1.5 and 9.2 us. The target now runs at reltol=1e-4 (sweeps/long.toml). On commit f8a80ae, with the resized int1, it reads 63.2 dB at ff_hot (tone at -6.4 dBFS, 3 h 29 min for one run beside other runs). No run at tt with the resized int1 is recorded.
+- Loop spectrum (`make sndr-transistor`, -6 dBFS 187.5 kHz, 2048 clocks after 256, Hann window, devices silent): on commit c1f04b7, with the first-cut int1, 51.9 dB at ff_hot, tone at -6.7 dBFS. Runs with the resized int1 at the default tolerance (commits c4ab6fe and 150c744, tt and ff_hot) stopped in the simulator between 1.5 and 9.2 us. The target now runs at reltol=1e-4 (sweeps/long.toml). On commit f8a80ae, with the resized int1, it reads 59.3 dB at tt (tone at -6.0 dBFS) and 63.2 dB at ff_hot (tone at -6.4 dBFS), about 3.5 to 4 hours a run beside other runs. Both meet the 58 dB of the SNDR row, which the model must still carry at every corner.
 
 ## Ports
 
