@@ -300,8 +300,10 @@ other block on the schematic.
        step from that NaN iterate (doc/notes on the bench clock). A charge
        tolerance of 1 fC (chgtol=1e-15) lets the step control see those
        nodes: 0 of 6 short decks and 0 of the 5 stopped wake-up decks
-       stopped, against 3 of 6 at the default, at about 1.45 times the CPU
-       time of a loop run, which CI cannot pay (case 16).
+       stopped, against 3 of 6 at the default, and a whole sign-off run at
+       chgtol=1e-15 stopped nowhere. Each run then costs about what it costs
+       at the default when it finishes, but the whole run took 318
+       CPU-minutes, which CI cannot pay (case 16).
      - every loop run in CI; ``make tight`` (sweeps/tight.toml, chgtol=1e-15)
        outside CI for the decks that stopped
      - Open: 11 of the 24 loop runs of commit f8a80ae stopped, and their rows stand in signoff/pending with reasons that start with 'tool:', beside the figures at chgtol=1e-15.
