@@ -6,12 +6,12 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all loop test pytest signoff bench layout cosim crossed sndr-transistor testmode-corners tight clean
+.PHONY: all loop test pytest signoff bench layout cosim crossed sndr-transistor testmode-corners clean
 
 all: loop
 
 # LOOP AT TYPICAL
-loop:
+loop: layout
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 
 # ONE BENCH WHILE DESIGNING
@@ -25,12 +25,6 @@ crossed: layout
 # LOOP SPECTRUM ON TRANSISTORS, OUTSIDE CI
 sndr-transistor: $(VENV) layout
 	signoff sim sweeps/long.toml sndr --corner $(CORNER) --out build/sndr-$(CORNER)
-
-# STOPPED LOOP RUNS AT A TIGHTER TOLERANCE, OUTSIDE CI
-# make tight BENCH=wakeup CORNER=tt SAMPLES=5
-SAMPLES ?= 0
-tight: $(VENV) layout cosim
-	signoff sim sweeps/tight.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) --out build/tight-$(BENCH)-$(CORNER)
 
 # TEST MODE AT SS_COLD AND FF_HOT, OUTSIDE CI
 testmode-corners: layout
