@@ -37,13 +37,19 @@ $(VENV):
 
 # DRAWN CORE
 # Magic writes rppd without EXTBlock, so the script adds it to the GDS.
-layout: build/gds/core.gds
+layout: build/gds/core.gds build/extracted/core_merged.spice
 
 build/gds/core.gds: layout/core.tcl layout/extblock.py
 	mkdir -p build/gds
 	rm -f $@
 	CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# The loop benches simulate the extracted core with its parallel fingers
+# merged and its shorted dummies dropped, because every instance costs time.
+build/extracted/core_merged.spice: build/gds/core.gds layout/merge_extracted.py
+	signoff extract signoff/core.toml core
+	python3 layout/merge_extracted.py build/extracted/core.spice $@
 
 # TEST LOGIC FOR D_COSIM
 # Verilator takes the kit's clock gate with its cell model. vlnggen exits 0
