@@ -2,7 +2,7 @@ common modes at the end of the start-up hold
 .include $ROOT/levels/integrators.sp
 .include $ROOT/levels/modulator.sp
 .include $ROOT/levels/fadc.sp
-.param tclk=7.8125n refinit=0 tref=0 trel={660*tclk} tclkon={652*tclk} testlevel=0
+.param tclk=7.8125n refinit=0 tref=0 trel={660*tclk} tclkon={659*tclk} testlevel=0
 .include $ROOT/benches/harness.sp
 
 vdd vdd 0 {vdd}
@@ -14,12 +14,14 @@ imixp mix iinp 4.925u
 imixn mix iinn -4.925u
 
 .control
-* The 2 ns step limit shortens the 5 us of power-down to a quarter of its
-* cost. At tt the common modes read within 0.3 mV of a run at 0.2 ns.
+* The 10 ns step limit leaves the 5 us of power-down about 500 time points.
+* At tt the common modes read within 1 uV of a run at 2 ns, which read within
+* 0.3 mV of one at 0.2 ns. The clock starts one period before pd falls,
+* because the counter is cleared in power-down and a clock there only costs.
 * Hold falls 1.3 to 2.1 ns after the 32nd falling clock edge (5406.25 ns), and
 * the run ends 0.7 ns before the comparator's first clock after it, because
 * nothing later bears on these rows.
-tran 0.2n 5.4095u 5.1u 2n
+tran 0.2n 5.4095u 5.1u 10n
 
 * SAMPLED 1 ns BEFORE HOLD FALLS
 meas tran thold when v(xdut.hold)=0.5 fall=1
