@@ -6,28 +6,28 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all loop test pytest signoff bench layout cosim crossed sndr-transistor testmode-corners clean
+.PHONY: all loop test pytest signoff bench layout extracted cosim crossed sndr-transistor testmode-corners clean
 
 all: loop
 
 # LOOP AT TYPICAL
-loop: layout
+loop: extracted
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 
 # ONE BENCH WHILE DESIGNING
-bench: cosim
+bench: extracted cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CROSSED CORNERS, OUTSIDE CI
-crossed: layout
+crossed: extracted
 	signoff run sweeps/crossed.toml
 
 # LOOP SPECTRUM ON TRANSISTORS, OUTSIDE CI
-sndr-transistor: $(VENV) layout
+sndr-transistor: $(VENV) extracted
 	signoff sim sweeps/long.toml sndr --corner $(CORNER) --out build/sndr-$(CORNER)
 
 # TEST MODE AT SS_COLD AND FF_HOT, OUTSIDE CI
-testmode-corners: layout
+testmode-corners: extracted
 	signoff sim sweeps/long.toml supply_test --corner ss_cold,ff_hot --out build/testmode-corners
 
 # PYTHON ENVIRONMENT
@@ -37,7 +37,7 @@ $(VENV):
 
 # DRAWN CORE
 # Magic writes rppd without EXTBlock, so the script adds it to the GDS.
-layout: build/gds/core.gds build/extracted/core_merged.spice
+layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.tcl layout/extblock.py
 	mkdir -p build/gds
@@ -45,8 +45,14 @@ build/gds/core.gds: layout/core.tcl layout/extblock.py
 	CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# MERGED EXTRACTION
 # The loop benches simulate the extracted core with its parallel fingers
 # merged and its shorted dummies dropped, because every instance costs time.
+# The drawn core's own configuration judges Magic's netlist, and its planted
+# layout fault builds with `make layout` alone, since the extraction stops at
+# a mismatch.
+extracted: build/extracted/core_merged.spice
+
 build/extracted/core_merged.spice: build/gds/core.gds layout/merge_extracted.py
 	signoff extract signoff/core.toml core
 	python3 layout/merge_extracted.py build/extracted/core.spice $@
@@ -70,7 +76,7 @@ test: pytest signoff
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout cosim
+signoff: layout extracted cosim
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 

@@ -4,7 +4,7 @@ A loop run costs what its device instances cost, idle ones included, and Magic's
 
 ## Merged netlist
 
-`make layout` now runs `signoff extract signoff/core.toml core` after drawing the core and passes Magic's netlist through layout/merge_extracted.py into build/extracted/core_merged.spice. The core cell of the converter's configuration points at that file with its `extracted` key, so every loop bench and the pm bench simulate it. The drawn core's own configuration still judges Magic's netlist.
+`make extracted` draws the core, runs `signoff extract signoff/core.toml core` and passes Magic's netlist through layout/merge_extracted.py into build/extracted/core_merged.spice. `make layout` still draws the GDS alone, because the planted layout fault of the drawn core must reach LVS, and the extraction stops at a mismatch. The core cell of the converter's configuration points at that file with its `extracted` key, so every loop bench and the pm bench simulate it. The drawn core's own configuration still judges Magic's netlist.
 
 The script works inside each subcircuit:
 - MOS of the same model, gate, bulk and parameters whose drain and source are the same two nets, in either order, become one instance.
