@@ -53,12 +53,42 @@ XRCT rctail rnb vss vss sg13_lv_nmos w=2u l=4u m=4
 * stepping. With the default the operating point fell back to a transient one.
 .option itl1=1000
 
+* NODESETS
+* int1 and int2 have no DC feedback, and from ngspice's own start Newton, gmin
+* and source stepping all missed the operating point at ss_cold. These values,
+* the balanced state at ss_cold, start Newton near it at every corner. They are
+* released before the last iterations, so the point found is a true solution.
+.nodeset v(ib)=0.844 v(xcore.xota.nb)=0.437 v(xcore.xota.nbd)=0.832 v(xcore.xota.nbs)=0.182 v(xcore.xota.nbsink)=0.437
+.nodeset v(xcore.xota.tail)=0.169 v(xcore.xota.xp)=0.327 v(xcore.xota.xn)=0.327 v(xcore.xota.d1p)=0.508 v(xcore.xota.d1n)=0.508
+.nodeset v(xcore.xota.pb)=0.224 v(xcore.xota.pbs)=0.163 v(xcore.xota.vcas)=0.701 v(xcore.xota.da)=0.372 v(xcore.xota.db)=0.336
+.nodeset v(xcore.xota.ctail)=0.208 v(xcore.xota.scm)=0.492 v(op)=0.492 v(on)=0.492 v(fbp)=0.492 v(fbn)=0.492
+.nodeset v(c1p)=0.499 v(c1n)=0.499 v(xcore.vgp)=0.499 v(xcore.vgn)=0.499
+.nodeset v(x1p)=0.487 v(x1n)=0.487 v(vg1p)=0.496 v(vg1n)=0.496 v(x2p)=0.634 v(x2n)=0.634 v(vg2p)=0.493 v(vg2n)=0.493
+.nodeset v(ibi1)=0.716 v(ibi2)=0.711 v(xint1.pb)=0.475 v(xint2.pb)=0.475
+.nodeset v(xint1.xota.nb)=0.38 v(xint1.xota.nbd)=0.702 v(xint1.xota.nbs)=0.155 v(xint1.xota.nbsink)=0.38
+.nodeset v(xint1.xota.tail)=0.132 v(xint1.xota.xp)=0.255 v(xint1.xota.xn)=0.255 v(xint1.xota.d1p)=0.449 v(xint1.xota.d1n)=0.449
+.nodeset v(xint1.xota.zp)=0.449 v(xint1.xota.zn)=0.449 v(xint1.xota.vcas)=0.69 v(xint1.xota.da)=0.492 v(xint1.xota.db)=0.462
+.nodeset v(xint1.xota.ctail)=0.125 v(xint1.xota.scm)=0.487 v(xint1.xota.pbs)=0.133
+.nodeset v(xint2.xota.nb)=0.376 v(xint2.xota.nbd)=0.695 v(xint2.xota.nbs)=0.286 v(xint2.xota.nbsink)=0.376
+.nodeset v(xint2.xota.tail)=0.146 v(xint2.xota.xp)=0.305 v(xint2.xota.xn)=0.305 v(xint2.xota.d1p)=0.514 v(xint2.xota.d1n)=0.514
+.nodeset v(xint2.xota.zp)=0.514 v(xint2.xota.zn)=0.514 v(xint2.xota.vcas)=0.69 v(xint2.xota.da)=0.496 v(xint2.xota.db)=0.462
+.nodeset v(xint2.xota.ctail)=0.253 v(xint2.xota.scm)=0.634 v(xint2.xota.pbs)=0.262
+
 .control
 set num_threads=1
 save op on fbp fbn vcm vprp#branch vprn#branch rctail ert#branch erct#branch @n.xrct.nsg13_lv_nmos[vdss]
 
+* CONVERGENCE
+* A step of 0 deselects ngspice's transient fallback, so an operating point that
+* Newton, gmin and source stepping all miss fails and sets sim_status. Every ac
+* run solves its own operating point and is counted the same way.
+optran 1 1 1 0 10u 0
+set failed = 0
+
 * OUTPUT COMMON MODE
 op
+let count = $failed + $sim_status
+set failed = $&count
 let cmout = (v(op) + v(on)) / 2
 let cmerr = 1000 * abs(cmout - v(vcm))
 echo "out_cm_v = $&cmout"
@@ -77,11 +107,15 @@ echo "ota1_cmfb_tail_vds_margin_mv = $&ctailsat"
 alter @vprp[acmag] = 0.5
 alter @vprn[acmag] = -0.5
 ac dec 40 10 10g
+let count = $failed + $sim_status
+set failed = $&count
 alter @vprp[acmag] = 0
 alter @vprn[acmag] = 0
 alter @iprp[acmag] = 0.5
 alter @iprn[acmag] = -0.5
 ac dec 40 10 10g
+let count = $failed + $sim_status
+set failed = $&count
 
 * common mode: voltage, then current injection
 alter @iprp[acmag] = 0
@@ -89,11 +123,19 @@ alter @iprn[acmag] = 0
 alter @vprp[acmag] = 0.5
 alter @vprn[acmag] = 0.5
 ac dec 40 10 10g
+let count = $failed + $sim_status
+set failed = $&count
 alter @vprp[acmag] = 0
 alter @vprn[acmag] = 0
 alter @iprp[acmag] = 0.5
 alter @iprn[acmag] = 0.5
 ac dec 40 10 10g
+let count = $failed + $sim_status
+set failed = $&count
+
+* A failed ac run makes no plot, and the later ones would take its name.
+if $failed = 0
+echo "op_converged = 1"
 
 * Middlebrook: 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
 let tv_dm = -(ac1.v(op) - ac1.v(on)) / (ac1.v(fbp) - ac1.v(fbn))
@@ -120,5 +162,8 @@ echo "pm_cm = $&pmcm"
 echo "gain_db = $&gaindb"
 echo "ugf_mhz = $&ugfmhz"
 echo "ugf_cm_mhz = $&ugfcmmhz"
+else
+echo "op_converged = 0"
+end
 .endc
 .end
