@@ -13,7 +13,7 @@ The sign-off corners pair slow process with low supply and cold, and fast proces
 
 ## Results
 
-From `make crossed` (`signoff run sweeps/crossed.toml`) on commit 807ebf1, whose cells and benches are those of commit f8a80ae, with the extracted core and every other block on the schematic, at a charge tolerance of 1 fC (doc/notes on the bench clock). It ended SIGNOFF PASS: every row is met at every crossing, and no block stopped working. The noise figure is an estimate from .noise.
+From `make crossed` (`signoff run sweeps/crossed.toml`) on commit 807ebf1, whose cells and benches are those of commit f8a80ae, with the extracted core and every other block on the schematic, at a charge tolerance of 1 fC (doc/notes on the bench clock). It ended SIGNOFF PASS: every row is met at every crossing, and no block stopped working. The noise row is not from that run. It comes from `signoff sim sweeps/crossed.toml noise` on commit 69b1b26, whose noise testbench also counts int1, int2 and the moddac legs (doc/notes on the noise of int1), and it misses at ff_hot_rc_slow. The noise figure is an estimate from .noise.
 
 | Row | Limit | ss_cold_high | ff_hot_low | sf_cold_low | fs_cold_low | ss_cold_rc_fast | ff_hot_rc_slow |
 |---|---|---|---|---|---|---|---|
@@ -33,9 +33,9 @@ From `make crossed` (`signoff run sweeps/crossed.toml`) on commit 807ebf1, whose
 | int1_excursion | at most 70 mV | 28.9 | 59.6 | 34.9 | 37.4 | 42.3 | 40.2 |
 | inswitch_ron | at most 300 Ohm | 50.5 | 102 | 140 | 99.0 | 173 | 54.3 |
 | pd_cells | at most 2000 nA |  | 612 |  |  |  | 669 |
-| noise | at most 4 nA | 3.28 | 3.77 | 3.19 | 3.20 | 3.18 | 3.93 |
+| noise | at most 4 nA | 3.49 | 3.96 | 3.37 | 3.40 | 3.33 | 4.21 (missed) |
 | odac_ifs | 9.5 to 10.5 uA | 9.95 | 9.86 | 9.80 | 9.87 | 9.83 | 9.91 |
 
-The tightest margins are still the integrators' common-mode phase margin at ss_cold_rc_fast (46.6 deg against 45) and the noise at ff_hot_rc_slow (3.93 nA against 4). The run on commit 4f5cb82, before ota1's replica cascodes, the integrators' hold and the counter's fix, gave the same picture (ota1_pm_dm 67.0 to 80.5 deg, int_pm_cm 47.7 deg at ss_cold_rc_fast).
+The noise at ff_hot_rc_slow is missed by 0.21 nA since the testbench counts the integrators (3.93 nA without them). The tightest met margins are the integrators' common-mode phase margin at ss_cold_rc_fast (46.6 deg against 45) and the noise at ff_hot_low (3.96 nA against 4). The run on commit 4f5cb82, before ota1's replica cascodes, the integrators' hold and the counter's fix, gave the same picture (ota1_pm_dm 67.0 to 80.5 deg, int_pm_cm 47.7 deg at ss_cold_rc_fast).
 
 Test mode at ss_cold and ff_hot, the other corners of the test-mode rows, is a loop run and has its own target, `make testmode-corners`.
