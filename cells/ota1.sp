@@ -22,8 +22,8 @@ XM9 d1p vcas xp vss sg13_lv_nmos w=10u l=1u ng=2 m=2       ; cascode, the pair a
 XM10 d1n vcas xn vss sg13_lv_nmos w=10u l=1u ng=2 m=2
 XM3 d1p pb vdd vdd sg13_lv_pmos w=1u l=4u m=2              ; fixed half of the load, 5 uA, long for output resistance
 XM4 d1n pb vdd vdd sg13_lv_pmos w=1u l=4u m=2
-XM3C d1p da vdd vdd sg13_lv_pmos w=0.3u l=1.2u m=2         ; CMFB half, 5 uA, small gate keeps the da pole high
-XM4C d1n da vdd vdd sg13_lv_pmos w=0.3u l=1.2u m=2
+XM3C d1p da vdd vdd sg13_lv_pmos w=0.6u l=1.2u m=2         ; CMFB half, 5 uA, small gate keeps the da pole high
+XM4C d1n da vdd vdd sg13_lv_pmos w=0.6u l=1.2u m=2
 
 * OUTPUT STAGE
 XM5 outp d1p vdd vdd sg13_lv_pmos w=8u l=1u m=4            ; 35 uA, gm sets the second pole
@@ -50,14 +50,17 @@ XCSP fbp scm cap_cmim w=7u l=7u m=3                        ; feed-forward across
 XCSN fbn scm cap_cmim w=7u l=7u m=3
 
 * COMMON-MODE AMPLIFIER
+* XMCT's drain is ctail, a pair gate-source voltage below vcm. The pair is wide
+* and long, deep in weak inversion, so that ctail keeps XMCT out of triode at
+* ss_cold, and the diodes are wide enough to hold da and db clear of ctail.
 XMCT ctail nb vss vss sg13_lv_nmos w=2u l=4u m=4           ; 10 uA
-XMCA da scm ctail vss sg13_lv_nmos w=5u l=1u ng=2 m=2
-XMCB db vcm ctail vss sg13_lv_nmos w=5u l=1u ng=2 m=2
+XMCA da scm ctail vss sg13_lv_nmos w=10u l=2u ng=2 m=8     ; 16 input pair units, 75 mV less Vgs than 2.5u/1u units
+XMCB db vcm ctail vss sg13_lv_nmos w=10u l=2u ng=2 m=8
 * The diode legs are switched at the supply side, so that a low da cannot open them.
 XSCA vsa pd vdd vdd sg13_lv_pmos w=2u l=0.13u
 XSCB vsb pd vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMDA da da vsa vdd sg13_lv_pmos w=0.3u l=1.2u m=2          ; 5 uA, 1:1 to the CMFB half of the load
-XMDB db db vsb vdd sg13_lv_pmos w=0.3u l=1.2u m=2
+XMDA da da vsa vdd sg13_lv_pmos w=0.6u l=1.2u m=2          ; 5 uA, 1:1 to the CMFB half of the load, 0.11 V less Vsg than at 0.3u
+XMDB db db vsb vdd sg13_lv_pmos w=0.6u l=1.2u m=2
 
 * CASCODE BIAS
 XMPNC pb vcm pbs vss sg13_lv_nmos w=10u l=2u ng=2         ; replica cascode, two pair units at 2.5 uA

@@ -262,19 +262,22 @@ row pmos [list \
     [mos pmos 1 0.13 outp pdb vcm] [mos pmos 1 0.13 outn pdb vcm]]
 
 # CMFB halves of the load and the CMFB diodes
-set m3c [mos pmos 0.3 1.2 d1p da vdd]
-set m4c [mos pmos 0.3 1.2 d1n da vdd]
-set mda [mos pmos 0.3 1.2 da da vsa]
-set mdb [mos pmos 0.3 1.2 db db vsb]
-set pdummy [mos pmos 0.3 1.2 vdd vdd vdd]
+set m3c [mos pmos 0.6 1.2 d1p da vdd]
+set m4c [mos pmos 0.6 1.2 d1n da vdd]
+set mda [mos pmos 0.6 1.2 da da vsa]
+set mdb [mos pmos 0.6 1.2 db db vsb]
+set pdummy [mos pmos 0.6 1.2 vdd vdd vdd]
 row pmos [list $pdummy $mdb $mda $m3c $m4c $vdd_tap $m4c $m3c $mda $mdb $pdummy]
 
-# CMFB pair and its tail
+# CMFB pair in two rows with one centroid, its tail in the middle of the first
 set mct [mos nmos 2 4 ctail nb vss]
-set mca [mos nmos 2.5 1 da scm ctail]
-set mcb [mos nmos 2.5 1 db vcm ctail]
-set cdummy [mos nmos 2.5 1 vss vss vss]
-row nmos [list $cdummy $mca $mcb $mcb $mca $vss_tap $mct $mct $mct $mct $vss_tap $mca $mcb $mcb $mca $cdummy]
+set mca [mos nmos 5 2 da scm ctail]
+set mcb [mos nmos 5 2 db vcm ctail]
+set cdummy [mos nmos 5 2 vss vss vss]
+row nmos [concat [list $cdummy] [abba 1 $mca $mcb] [list $vss_tap] [abba 1 $mca $mcb] [list $vss_tap $nbunit_d] \
+    [list $mct $mct $mct $mct $nbunit_d $vss_tap] [abba 1 $mca $mcb] [list $vss_tap] [abba 1 $mca $mcb] [list $cdummy]]
+row nmos [concat [list $cdummy] [abba 1 $mcb $mca] [list $vss_tap] [abba 1 $mcb $mca] [list $vss_tap] \
+    [abba 1 $mcb $mca] [list $vss_tap] [abba 1 $mcb $mca] [list $cdummy]]
 
 # PLACEMENT
 set y 0.0

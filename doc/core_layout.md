@@ -12,7 +12,8 @@ Every device is drawn as units of one finger, at the sizes of the schematic. A d
 - C1 in four rows of two units, in a checkerboard, so that each side has the same neighbours and one centroid.
 - One row of resistors. The sense resistors (785.5 um each) are five segments of 157.1 um in series, and R2 keeps its four segments of 150.55 um. The segments of the two sides are interleaved (ABBA), R1 sits next to R2, and each group has dummy ends on vss.
 - The sense capacitors with C2 in their middle, then the Miller capacitors, each row in alternating order so that its mirror image swaps the two sides.
-- The transistor rows. The output sinks, the nb mirrors, the input pair, the cascodes, the output drivers, the fixed loads and the CMFB devices are each in ABBA order or in a centroid around the middle of their row, with a dummy of the same size at each end. The CMFB pair and the CMFB diodes sit next to the switches, so that da and db stay short.
+- The transistor rows. The output sinks, the nb mirrors, the input pair, the cascodes, the output drivers, the fixed loads and the CMFB devices are each in ABBA order or in a centroid around the middle of their row, with a dummy of the same size at each end. The CMFB diodes sit next to the switches, and the CMFB pair in the two rows above them, so that da and db stay short.
+- The CMFB pair has 32 input pair units in two rows, ABBA in the lower and BAAB in the upper, so that both sides share one centroid in both directions. The CMFB tail XMCT sits in the middle of the lower row between two dummies of the mirror unit.
 - The replica cascodes of the bias reference (XMBC) and of the pb leg (XMPNC) are input pair units. They are placed in the pair's row, half of each at either end between the pair and its dummies, so that they share the pair's centroid.
 - The sink gate resistor XRS is four segments of 18 um in the middle of the row of zero resistors, so that RZP and RZN stay mirrored about it. Its park XPS and the start-up device XVCS sit in the row of NMOS parks.
 
@@ -26,20 +27,20 @@ From `signoff run signoff/core.toml` on the extracted layout (Magic, capacitance
 |---|---|
 | DRC, kit deck | 0 errors |
 | LVS | match |
-| Area | 119.1 x 679.4 um (80,904 um2) |
-| Extracted wiring | 1,912 fF |
+| Area | 119.1 x 714.0 um (85,024 um2) |
+| Extracted wiring | 2,136 fF |
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| core_pm_dm (bench pm, benches/core_pm.sp) | at least 55 deg | 67.6 | 63.4 | 76.8 |
-| pm_cm of the same bench, not a row | | 64.9 | 66.0 | 64.1 |
+| core_pm_dm (bench pm, benches/core_pm.sp) | at least 55 deg | 67.6 | 63.4 | 76.5 |
+| pm_cm of the same bench, not a row | | 52.7 | 53.8 | 50.2 |
 
 The core bench loads the core with int1's input resistors (four rppd segments of 25 kOhm a side, ending on 0.5 V) and a 5 fF wire estimate a side. In the loop, `signoff sim signoff/adc.toml pm` on the extracted core inside the schematic integrators gave:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ota1_pm_dm | at least 55 deg | 67.6 | 63.4 | 76.7 |
-| ota1_pm_cm | at least 45 deg | 64.3 | 65.6 | 63.2 |
+| ota1_pm_dm | at least 55 deg | 67.7 | 63.4 | 76.5 |
+| ota1_pm_cm | at least 45 deg | 52.0 | 53.3 | 49.4 |
 
 The planted layout fault (tests/faults/core_r2_segment_net.patch) puts the lower end of the second R2 segment of the p side on the n side's joint. LVS finds 10 rppd in the layout against 8 in the schematic and fails.
 
