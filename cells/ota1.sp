@@ -46,16 +46,18 @@ XCCN zn outn cap_cmim w=10u l=10u m=4
 * COMMON-MODE SENSE
 XRSP fbp scm vss rppd w=0.5u l=785.5u                      ; 400 kOhm, light against the 60 kOhm load
 XRSN fbn scm vss rppd w=0.5u l=785.5u
-XCSP fbp scm cap_cmim w=7u l=7u m=3                        ; feed-forward across the sense resistor
-XCSN fbn scm cap_cmim w=7u l=7u m=3
+XCSP fbp scm cap_cmim w=9u l=9u m=3                        ; feed-forward, 0.37 pF against the CMFB pair's gate on scm
+XCSN fbn scm cap_cmim w=9u l=9u m=3
 
 * COMMON-MODE AMPLIFIER
 * XMCT's drain is ctail, a pair gate-source voltage below vcm. The pair is wide
-* and long, deep in weak inversion, so that ctail keeps XMCT out of triode at
-* ss_cold, and the diodes are wide enough to hold da and db clear of ctail.
+* and long, in weak inversion, so that ctail keeps XMCT out of triode at ss_cold,
+* and the diodes are wide enough to hold da and db clear of ctail. Each pair
+* unit loads scm behind the 400 kOhm sense resistors and slows the common mode
+* after power-down, so the pair has only the units that the margin needs.
 XMCT ctail nb vss vss sg13_lv_nmos w=2u l=4u m=4           ; 10 uA
-XMCA da scm ctail vss sg13_lv_nmos w=10u l=2u ng=2 m=8     ; 16 input pair units, 75 mV less Vgs than 2.5u/1u units
-XMCB db vcm ctail vss sg13_lv_nmos w=10u l=2u ng=2 m=8
+XMCA da scm ctail vss sg13_lv_nmos w=10u l=2u ng=2 m=4     ; 8 input pair units, XMCT keeps 25 mV above vdss at ss_cold
+XMCB db vcm ctail vss sg13_lv_nmos w=10u l=2u ng=2 m=4
 * The diode legs are switched at the supply side, so that a low da cannot open them.
 XSCA vsa pd vdd vdd sg13_lv_pmos w=2u l=0.13u
 XSCB vsb pd vdd vdd sg13_lv_pmos w=2u l=0.13u

@@ -191,8 +191,8 @@ row res [list \
     [res 1 38.65 vss vss] [res 1 38.65 c1p vgp] [res 1 38.65 c1n vgn] [res 1 38.65 vss vss]]
 
 # C2, Miller and sense capacitors, each pair mirrored about the middle
-set csp [cap 7 fbp scm]
-set csn [cap 7 fbn scm]
+set csp [cap 9 fbp scm]
+set csn [cap 9 fbn scm]
 row cap [list $csp $csn $csp [cap 27 vgp fbp] [cap 27 vgn fbn] $csn $csp $csn]
 row cap [alternate 4 [cap 10 zp outp] [cap 10 zn outn]]
 
@@ -269,15 +269,13 @@ set mdb [mos pmos 0.6 1.2 db db vsb]
 set pdummy [mos pmos 0.6 1.2 vdd vdd vdd]
 row pmos [list $pdummy $mdb $mda $m3c $m4c $vdd_tap $m4c $m3c $mda $mdb $pdummy]
 
-# CMFB pair in two rows with one centroid, its tail in the middle of the first
+# CMFB pair mirrored about its tail, in the middle of the row
 set mct [mos nmos 2 4 ctail nb vss]
 set mca [mos nmos 5 2 da scm ctail]
 set mcb [mos nmos 5 2 db vcm ctail]
 set cdummy [mos nmos 5 2 vss vss vss]
 row nmos [concat [list $cdummy] [abba 1 $mca $mcb] [list $vss_tap] [abba 1 $mca $mcb] [list $vss_tap $nbunit_d] \
     [list $mct $mct $mct $mct $nbunit_d $vss_tap] [abba 1 $mca $mcb] [list $vss_tap] [abba 1 $mca $mcb] [list $cdummy]]
-row nmos [concat [list $cdummy] [abba 1 $mcb $mca] [list $vss_tap] [abba 1 $mcb $mca] [list $vss_tap] \
-    [abba 1 $mcb $mca] [list $vss_tap] [abba 1 $mcb $mca] [list $cdummy]]
 
 # PLACEMENT
 set y 0.0
