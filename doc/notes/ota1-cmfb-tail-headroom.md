@@ -99,8 +99,21 @@ The hold and c1_recovery figures come from `signoff sim signoff/adc.toml hold --
 
 `signoff run signoff/core.toml -j 1` ended SIGNOFF PASS with DRC 0, LVS match (68 devices and 12 ports), core_pm_dm 66.5, 61.8 and 75.8 deg at tt, ss_cold and ff_hot, and the planted layout fault caught by LVS. The core bench's pm_cm, not a row, read 57.2, 57.7 and 56.6 deg.
 
+The shorter benches that contain the core were also run at tt, ss_cold and ff_hot, and noise at two crossings with `signoff sim sweeps/crossed.toml noise`:
+
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | ff_hot_rc_slow |
+|---|---|---|---|---|---|---|
+| noise | at most 4 nA | 3.43 | 3.24 | 3.72 | 3.72 | 3.88 |
+| hold_int1_cm | at most 50 mV | 0.08 | 9.50 | 16.2 | | |
+| hold_int2_cm | at most 50 mV | 14.5 | 14.3 | 13.4 | | |
+| pd_current | at most 2 uA | 0.017 | 0.007 | 0.753 | | |
+| pd_cells | at most 2000 nA | | | 674 | | |
+
+The Miller slip fault was rebased on this change. With it applied and `make extracted`, ota1_pm_dm read 15.4 to 25.8 deg at the three corners, so the fault is still caught.
+
 ## Open points
 
 - pm_dm at ss_cold fell by 1.6 deg against the first attempt, because the larger sense capacitors load the outputs in the differential mode too. It is 6.8 deg above its limit.
+- The crossings simulate Magic's netlist of the core, while the sign-off configuration simulates the merged one, and the pm operating point at ss_cold_rc_fast has converged on one and failed on the other. Both should use the merged netlist.
 - The XMCT margin at ss_cold is 24.7 mV. A 10-unit pair would give about 31 mV, at the cost of two more units of gate on scm a side.
-- The loop benches, the other crossed benches and the whole sign-off run of signoff/adc.toml were not run on this change.
+- The loop benches (wakeup, convert, blocker, supply, supply_test, cosim), the crossed benches other than pm and noise, and the whole sign-off run of signoff/adc.toml were not run on this change.
