@@ -39,7 +39,7 @@ XDS1 setp armedb vdd vdd sg13_lv_pmos w=0.6u l=0.13u             ; wide, overrid
 XDS2 done b4 setp vdd sg13_lv_pmos w=0.6u l=0.13u
 XDC done pd vss vss sg13_lv_nmos w=0.3u l=0.13u                  ; twice minimum, overrides the set path until armed clears
 XDIN holdi done vss vss sg13_lv_nmos w=0.5u l=0.13u              ; wide, holdi falls into XBH, XGCC and XCLR
-XDIP holdi done vdd vdd sg13_lv_pmos w=0.15u l=0.13u             ; minimum, holdi rises only in power-down
+XDIP holdi done vdd vdd sg13_lv_pmos w=0.45u l=0.13u             ; wide, hold rises within 1 ns of pd at ss_cold
 XDKN done holdi vss vss sg13_lv_nmos w=0.15u l=2u                ; long keeper, weaker than the set path
 XDKP done holdi vdd vdd sg13_lv_pmos w=0.15u l=0.5u              ; long keeper, weaker than XDC
 
