@@ -3,8 +3,8 @@
 * A true single-phase-clock flop whose output x is fed back as its input, so it
 * toggles on every rising clk edge. x is high after a clear and clocks the next
 * stage. Nodes a, b and x each float in one clock phase, for at most half a
-* period of the stage's clock (62.5 ns in the fifth stage), which leakage at
-* ff_hot moves by a few tens of mV. clear holds b low, and with it every other
+* period of the stage's clock (62.5 ns in the fifth stage), in which leakage at
+* ff_hot moves them by about 20 mV. clear holds b low, and with it every other
 * node, whether clk is high or low.
 * Devices are minimum size: each node carries only a few gate loads.
 
