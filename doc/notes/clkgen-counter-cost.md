@@ -87,7 +87,7 @@ We timed `signoff sim signoff/adc.toml wakeup --corner tt --samples 0` with `/us
 | 24c3ccc | static counterflop | 429.9 s | 7 min 9 s |
 | 9887877 | dynamic stages | 381.3 s | 6 min 20 s |
 
-The run on the dynamic stages took 11% less CPU time, close to the share of the loop's MOS that were removed (50 of about 480). Both read a density error of 0. The same nominal run on commit be6be44 took 451 CPU-seconds (note on the merged core netlist), so single times on this shared machine vary by 5 to 10%.
+The run on the dynamic stages took 11% less CPU time, in line with the share of the converter's MOS instances that were removed (50 of 445, now 395). Both read a density error of 0. The same nominal run on commit be6be44 took 451 CPU-seconds (note on the merged core netlist), so single times on this shared machine vary by 5 to 10%.
 
 ## Convert at ss_cold
 
