@@ -2,16 +2,15 @@ comp: comparator decision delay, DAC edge spread and clock-to-DAC delay at 128 M
 
 * The clock is low at the start of every cycle and rises halfway. Cycle k
 * samples the input at its rising edge, and the retimed bit reaches the DACs
-* after the falling edge that ends it. The run starts from the operating point
-* with pd low, so the DAC bias has settled, and a 1 ns pd pulse then clears the
-* counter and the flops. The clock stays parked low for 20 ns after it. The
-* first 28 cycles last only 2 ns to get through the 32-clock start-up hold
-* quickly. Every later cycle is 7.8125 ns (128 MHz), and the hold ends with
-* cycle 31. From cycle 28 on, the input changes 1 ns into each low phase and
-* steps through +1 mV, -1 mV, +300 mV and -300 mV differential, so every cycle
-* flips the bit. Cycles 34 to 39 are measured. The 1 mV edges of cycles 36 and
-* 37 are compared with the mean of the 300 mV edges before and after them,
-* which removes any slow drift of the DAC bias.
+* after the falling edge that ends it. pd falls at once, but the clock stays
+* parked low for 150 ns while the bias settles, because the first 28 cycles
+* then last only 2 ns to get through the 32-clock start-up hold quickly. Every
+* later cycle is 7.8125 ns (128 MHz), and the hold ends with cycle 31. From
+* cycle 28 on, the input changes 1 ns into each low phase and steps through
+* +1 mV, -1 mV, +300 mV and -300 mV differential, so every cycle flips the bit.
+* Cycles 34 to 39 are measured. The 1 mV edges of cycles 36 and 37 are compared
+* with the mean of the 300 mV edges before and after them, which removes any
+* slow drift of the DAC bias.
 
 * SUPPLIES
 * The comparator and clock generator have their own source, so idd_ua is
@@ -22,13 +21,11 @@ vbench vddb 0 {vdd}
 
 * CLOCK AND POWER-DOWN
 * 28 short cycles of 2 ns through the hold, then 128 MHz
-vclkh clkh 0 pulse(0 {vdd} 21n 60p 60p 0.94n 2n 28)
-vclk0 clk0 clkh pulse(0 {vdd} 79.90625n 60p 60p 3.84625n 7.8125n)
+vclkh clkh 0 pulse(0 {vdd} 151n 60p 60p 0.94n 2n 28)
+vclk0 clk0 clkh pulse(0 {vdd} 209.90625n 60p 60p 3.84625n 7.8125n)
 xclkdrv1 clk1 clk0 vddb 0 sg13g2_buf_2
 xclkdrv2 clk clk1 vddb 0 sg13g2_buf_4
-* Starting in power-down would leave the DAC bias 150 ns of settling at the
-* 10 ps step, which cost 40% of the run.
-vpd0 pd0 0 pwl(0 0 0.4n 0 0.5n {vdd} 1.4n {vdd} 1.5n 0)
+vpd0 pd0 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0)
 xpddrv pd pd0 vddb 0 sg13g2_buf_2
 
 * COMPARATOR INPUT
@@ -36,13 +33,13 @@ xpddrv pd pd0 vddb 0 sg13g2_buf_2
 * vsp and vsn each carry half the differential input.
 vcm65 cm 0 0.65
 vsp inps cm pwl(
-+ 0 0 77n 0 77.1n 0.0005 84.8125n 0.0005 84.9125n -0.0005
-+ 92.625n -0.0005 92.725n 0.15 100.4375n 0.15 100.5375n -0.15 108.25n -0.15
-+ 108.35n 0.0005 r=77.1n)
++ 0 0 207n 0 207.1n 0.0005 214.8125n 0.0005 214.9125n -0.0005
++ 222.625n -0.0005 222.725n 0.15 230.4375n 0.15 230.5375n -0.15 238.25n -0.15
++ 238.35n 0.0005 r=207.1n)
 vsn cm inns pwl(
-+ 0 0 77n 0 77.1n 0.0005 84.8125n 0.0005 84.9125n -0.0005
-+ 92.625n -0.0005 92.725n 0.15 100.4375n 0.15 100.5375n -0.15 108.25n -0.15
-+ 108.35n 0.0005 r=77.1n)
++ 0 0 207n 0 207.1n 0.0005 214.8125n 0.0005 214.9125n -0.0005
++ 222.625n -0.0005 222.725n 0.15 230.4375n 0.15 230.5375n -0.15 238.25n -0.15
++ 238.35n 0.0005 r=207.1n)
 rinp inps inp 2k
 rinn inns inn 2k
 cinp inp 0 50f
@@ -79,16 +76,16 @@ von outn cm50 0
 .control
 set num_threads=1
 save v(vdda) v(clk) v(clkc) v(xcomp.latq) v(holdb) v(bit) v(bitb) i(vop) i(von) i(vdig) i(vbsm) v(inp) v(inn) i(vd1p) i(vd2p)
-tran 10p 172n
+tran 10p 302n
 
 let vh = 0.5 * v(vdda)
 let half = vh[0]
 
 * decision delay with 1 mV, cycle 36 sets the latch and cycle 37 clears it
-meas tran tc36 when v(clkc)=$&half rise=1 td=142.3n
-meas tran tl36 when v(xcomp.latq)=$&half rise=1 td=142.3n
-meas tran tc37 when v(clkc)=$&half rise=1 td=150.1n
-meas tran tl37 when v(xcomp.latq)=$&half fall=1 td=150.1n
+meas tran tc36 when v(clkc)=$&half rise=1 td=272.3n
+meas tran tl36 when v(xcomp.latq)=$&half rise=1 td=272.3n
+meas tran tc37 when v(clkc)=$&half rise=1 td=280.1n
+meas tran tl37 when v(xcomp.latq)=$&half fall=1 td=280.1n
 let d36 = (tl36 - tc36) * 1e12
 let d37 = (tl37 - tc37) * 1e12
 let delay = d36
@@ -97,18 +94,18 @@ if d37 > d36
 end
 
 * clock pin to DAC current, 50% point of the outp step
-meas tran tf34 when v(clk)=$&half fall=1 td=130.6n
-meas tran tf35 when v(clk)=$&half fall=1 td=138.4n
-meas tran tf36 when v(clk)=$&half fall=1 td=146.2n
-meas tran tf37 when v(clk)=$&half fall=1 td=154n
-meas tran tf38 when v(clk)=$&half fall=1 td=161.8n
-meas tran tf39 when v(clk)=$&half fall=1 td=169.6n
-meas tran ti34 when i(vop)=0 rise=1 td=130.6n
-meas tran ti35 when i(vop)=0 fall=1 td=138.4n
-meas tran ti36 when i(vop)=0 rise=1 td=146.2n
-meas tran ti37 when i(vop)=0 fall=1 td=154n
-meas tran ti38 when i(vop)=0 rise=1 td=161.8n
-meas tran ti39 when i(vop)=0 fall=1 td=169.6n
+meas tran tf34 when v(clk)=$&half fall=1 td=260.6n
+meas tran tf35 when v(clk)=$&half fall=1 td=268.4n
+meas tran tf36 when v(clk)=$&half fall=1 td=276.2n
+meas tran tf37 when v(clk)=$&half fall=1 td=284.0n
+meas tran tf38 when v(clk)=$&half fall=1 td=291.8n
+meas tran tf39 when v(clk)=$&half fall=1 td=299.6n
+meas tran ti34 when i(vop)=0 rise=1 td=260.6n
+meas tran ti35 when i(vop)=0 fall=1 td=268.4n
+meas tran ti36 when i(vop)=0 rise=1 td=276.2n
+meas tran ti37 when i(vop)=0 fall=1 td=284.0n
+meas tran ti38 when i(vop)=0 rise=1 td=291.8n
+meas tran ti39 when i(vop)=0 fall=1 td=299.6n
 let r300mv = (ti34 - tf34 + ti38 - tf38) * 0.5e12
 let f300mv = (ti35 - tf35 + ti39 - tf39) * 0.5e12
 let r1mv = (ti36 - tf36) * 1e12
@@ -122,17 +119,17 @@ end
 let clk2dac = (r1mv + f1mv + r300mv + f300mv) / 4
 
 * clock pin to the Rdac1 and Rdac2 leg currents, cycles 36 and 37
-meas tran tl1r when i(vd1p)=0 rise=1 td=146.2n
-meas tran tl1f when i(vd1p)=0 fall=1 td=154n
-meas tran tl2r when i(vd2p)=0 rise=1 td=146.2n
-meas tran tl2f when i(vd2p)=0 fall=1 td=154n
+meas tran tl1r when i(vd1p)=0 rise=1 td=276.2n
+meas tran tl1f when i(vd1p)=0 fall=1 td=284.0n
+meas tran tl2r when i(vd2p)=0 rise=1 td=276.2n
+meas tran tl2f when i(vd2p)=0 fall=1 td=284.0n
 let clk2leg1 = (tl1r - tf36 + tl1f - tf37) * 0.5e12
 let clk2leg2 = (tl2r - tf36 + tl2f - tf37) * 0.5e12
 
 * supply current over cycles 34 to 37, and the pad share of it
-meas tran idig avg i(vdig) from=122.875n to=154.125n
+meas tran idig avg i(vdig) from=252.875n to=284.125n
 let ichg = (i(vbsm) + abs(i(vbsm))) / 2
-meas tran ipad avg ichg from=122.875n to=154.125n
+meas tran ipad avg ichg from=252.875n to=284.125n
 let idd = -idig * 1e6
 let ipadua = ipad * 1e6
 

@@ -41,6 +41,8 @@ Before is commit be6be44 and after is commit da200ec, with `signoff sim signoff/
 
 A larger step limit was tried first and rejected. At 20 ps the delay moved by 1.6 ps, and at 50 ps and 1 ns the fall spread read 7.2 and 15.2 ps, because the crossing of the DAC current is then interpolated across too few points.
 
+The shorter bench failed at a crossing and was taken back. In `signoff run sweeps/crossed.toml -j 5` on commit 695c7e6 it read an edge spread of 107.15 ps at ss_cold_high against the 5 ps row. The 300 mV falling edge of cycle 39 came 216 ps later than that of cycle 35 (clock to DAC current 550 ps against 334 ps), so the DAC edge was still drifting 170 ns after the pd pulse. The pulse upsets the bias that the operating point had settled, and the bench then leaves it only about 80 ns before the measured cycles, where the old bench left 150 ns of park and the 28 short cycles, and the converter leaves the 250 ns of its hold. The comparator bench is therefore the one of commit 52d26c3 again, and keeps its cost.
+
 ## Hold bench
 
 The `hold` testbench must keep its 5 us of power-down after the references come up, because it shows the shortest reference lead of the port table. It now runs that part at a 10 ns step limit in place of 2 ns, and the clock starts one period before pd falls in place of eight. In power-down the clock gate holds the counter's clock, so those clocks changed nothing but the cost. The first falling edge still comes with pd falling.
