@@ -50,8 +50,9 @@ XRT rtail rnb vss vss sg13_lv_nmos w=2u l=4u m=8
 XRCT rctail rnb vss vss sg13_lv_nmos w=2u l=4u m=4
 
 * The rppd models' near-zero currents need more than 100 iterations in gmin
-* stepping. With the default the operating point fell back to a transient one.
-.option itl1=1000
+* stepping. At ss_cold_high, 1000 Newton iterations still ended in ota1's low
+* state, with its outputs near vss, where 5000 reach the balanced point.
+.option itl1=5000
 
 * NODESETS
 * int1 and int2 have no DC feedback, and from ngspice's own start Newton, gmin

@@ -31,3 +31,7 @@ The bench as changed here, with ota1 as on commit 52d26c3, from `signoff sim sig
 At the three sign-off corners the figures are those of the runs before the change to the last digit shown. The schematic core (`--schematic`, ss_cold) also converges with the same nodesets.
 
 `pm_int` needs no change. Its op and its eight ac runs converged through dynamic gmin at tt, ss_cold, ff_hot and the six crossings, with no transient fallback.
+
+## On the merged extraction at ss_cold_high
+
+The crossings first ran on Magic's netlist of the core. Once they took the merged netlist that sign-off uses, `signoff run sweeps/crossed.toml -j 5` on commit 695c7e6 found no operating point at ss_cold_high: Newton, both gmin methods and source stepping all ended in ota1's low state, with its outputs and scm near vss. With `.option itl1=5000` in place of 1000 plain Newton reaches the balanced point there. The same bench at 1000 iterations converged through dynamic gmin with 2000. On commit e6cc4dc with that option, `signoff sim signoff/adc.toml pm --corner tt,ss_cold,ff_hot` and `signoff sim sweeps/crossed.toml pm` at the six crossings print op_converged = 1 everywhere.
