@@ -66,7 +66,7 @@ We took ngspice's per-device noise at ff_hot_rc_slow on commit e56fd61 and tried
 
 ### Breakdown at ff_hot_rc_slow
 
-From `signoff sim sweeps/crossed.toml noise --corner ff_hot_rc_slow -j 1` (4.15 nA), rerun on a copy of its deck with a summary at every frequency, so that ngspice writes each device's output spectrum. Each spectrum was referred to the input with the deck's own transfer and integrated like `noise_na`, and the sum over all devices gives 4.1508 nA, as the testbench does. The crossings simulate Magic's netlist of the core.
+From `signoff sim sweeps/crossed.toml noise --corner ff_hot_rc_slow -j 1` (4.15 nA), rerun on a copy of its deck with a summary at every frequency, so that ngspice writes each device's output spectrum. Each spectrum was referred to the input with the deck's own transfer and integrated like `noise_na`, and the sum over all devices gives 4.1508 nA, as the testbench does. The crossings simulate the merged extraction of the core, and Magic's own netlist gives the same 4.1508 nA there.
 
 | Contributor | nA |
 |---|---|
