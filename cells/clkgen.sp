@@ -8,20 +8,40 @@ XGC clkn clk pdb vdd vss sg13g2_nand2_1
 XIC clkr clkn vdd vss sg13g2_inv_1
 
 * START-UP HOLD COUNTER
-* Ripple counter on the falling clk edge (rising clkn), cleared by pd. The
-* 32nd edge sets done. Every change of hold therefore comes while clk is low.
-* done also stops the counter clock, so nothing toggles afterwards.
+* Ripple counter on the falling clk edge (rising cclk). The 32nd edge sets
+* done, so every change of hold comes while clk is low. done also stops cclk.
 XGK cclk clkr done vdd vss sg13g2_nor2_1
-XGKB cclkb cclk vdd vss sg13g2_inv_1
 
-* Each stage toggles on the rising edge of the previous stage's qb and takes
-* that stage's q and qb as its two clock phases. The sixth stage is done.
-XF0 c0 n0 cclk cclkb pd pdb vdd vss counterflop
-XF1 c1 n1 n0 c0 pd pdb vdd vss counterflop
-XF2 c2 n2 n1 c1 pd pdb vdd vss counterflop
-XF3 c3 n3 n2 c2 pd pdb vdd vss counterflop
-XF4 c4 n4 n3 c3 pd pdb vdd vss counterflop
-XFD done holdi n4 c4 pd pdb vdd vss counterflop   ; holdi high until done
+* COUNTING STAGES
+* The stages are dynamic, so clear is pd or done. Once done has stopped cclk
+* the stages would float for the whole conversion, and a node drifting to
+* mid-rail would draw crowbar current. All five are back at zero when done
+* rises, so that clear moves no node.
+XCLR clear pdb holdi vdd vss sg13g2_nand2_1
+XF0 c0 b0 cclk clear vdd vss counterflop
+XF1 c1 b1 c0 clear vdd vss counterflop
+XF2 c2 b2 c1 clear vdd vss counterflop
+XF3 c3 b3 c2 clear vdd vss counterflop
+XF4 c4 b4 c3 clear vdd vss counterflop
+
+* DONE STAGE
+* Two static latches that only pd clears. armed is set while c4 is low (counts
+* 16 to 31). done is set while armed when b4 falls, which happens only as c4
+* rises at the 32nd edge. No later edge and no clear by done can reset it.
+XAS armed c4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u                ; minimum, arming has 125 ns
+XAC armed pd vss vss sg13_lv_nmos w=0.15u l=0.13u                ; minimum, against the long XAKP
+XAIN armedb armed vss vss sg13_lv_nmos w=0.15u l=0.13u           ; minimum, no timing
+XAIP armedb armed vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XAKN armed armedb vss vss sg13_lv_nmos w=0.15u l=2u              ; long keeper, weaker than XAS
+XAKP armed armedb vdd vdd sg13_lv_pmos w=0.15u l=0.5u            ; long keeper, weaker than XAC
+
+XDS1 setp armedb vdd vdd sg13_lv_pmos w=0.6u l=0.13u             ; wide, overrides XDKN quickly for the hold lead
+XDS2 done b4 setp vdd sg13_lv_pmos w=0.6u l=0.13u
+XDC done pd vss vss sg13_lv_nmos w=0.3u l=0.13u                  ; twice minimum, overrides the set path until armed clears
+XDIN holdi done vss vss sg13_lv_nmos w=0.5u l=0.13u              ; wide, holdi falls into XBH, XGCC and XCLR
+XDIP holdi done vdd vdd sg13_lv_pmos w=0.45u l=0.13u             ; wide, hold rises within 1 ns of pd at ss_cold
+XDKN done holdi vss vss sg13_lv_nmos w=0.15u l=2u                ; long keeper, weaker than the set path
+XDKP done holdi vdd vdd sg13_lv_pmos w=0.15u l=0.5u              ; long keeper, weaker than XDC
 
 XBH hold holdi vdd vss sg13g2_buf_2
 XBHB holdb done vdd vss sg13g2_buf_2

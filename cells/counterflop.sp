@@ -1,36 +1,28 @@
-.subckt counterflop q qb clk clkb clear clearb vdd vss
+.subckt counterflop x b clk clear vdd vss
 
-* The clock phases are the previous stage's qb and q, one inverter apart, so
-* both transmission gates of a latch conduct for that moment. The path from
-* slavein round to masterin passes the nand, the inverter and the nor, which
-* keeps the toggle from racing through. In that moment the slave's keeper
-* still joins slavein to the old q while the slave gate joins it to master, so
-* the keepers are long devices, weaker than the gates and than the master's
-* nor, and can no longer pull master over (doc/notes on the counter's done
-* stage).
+* A true single-phase-clock flop whose output x is fed back as its input, so it
+* toggles on every rising clk edge. x is high after a clear and clocks the next
+* stage. Nodes a, b and x each float in one clock phase, for at most half a
+* period of the stage's clock (62.5 ns in the fifth stage), in which leakage at
+* ff_hot moves them by about 20 mV. clear holds b low, and with it every other
+* node, whether clk is high or low.
+* Devices are minimum size: each node carries only a few gate loads.
 
-* MASTER
-XTMN masterin clkb q vss sg13_lv_nmos w=0.15u l=0.13u            ; takes q while clk is low
-XTMP masterin clk q vdd sg13_lv_pmos w=0.15u l=0.13u
-XMN1 master masterin vss vss sg13_lv_nmos w=0.15u l=0.13u        ; nor with clear
-XMN2 master clear vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMP1 masterp clear vdd vdd sg13_lv_pmos w=0.3u l=0.13u           ; two in series
-XMP2 master masterin masterp vdd sg13_lv_pmos w=0.3u l=0.13u
-XFMN masterfb master vss vss sg13_lv_nmos w=0.15u l=0.13u
-XFMP masterfb master vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-XKMN masterin clk masterfb vss sg13_lv_nmos w=0.15u l=0.5u      ; long, weak keeper
-XKMP masterin clkb masterfb vdd sg13_lv_pmos w=0.15u l=0.5u
+* INPUT STAGE
+XP1 ap x vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XP2 a clk ap vdd sg13_lv_pmos w=0.15u l=0.13u
+XN1 a x vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* SLAVE
-XTSN slavein clk master vss sg13_lv_nmos w=0.15u l=0.13u
-XTSP slavein clkb master vdd sg13_lv_pmos w=0.15u l=0.13u
-XSN1 qb slavein slaven vss sg13_lv_nmos w=0.15u l=0.13u          ; nand with clearb
-XSN2 slaven clearb vss vss sg13_lv_nmos w=0.15u l=0.13u
-XSP1 qb slavein vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-XSP2 qb clearb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-XQN q qb vss vss sg13_lv_nmos w=0.15u l=0.13u
-XQP q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u                     ; q rises as fast as it falls, for the next stage's clkb
-XKSN slavein clkb q vss sg13_lv_nmos w=0.15u l=0.5u              ; long, weak keeper
-XKSP slavein clk q vdd sg13_lv_pmos w=0.15u l=0.5u
+* PRECHARGE STAGE
+XP3 bp clear vdd vdd sg13_lv_pmos w=0.15u l=0.13u                ; cuts the precharge while clear is high
+XP4 b clk bp vdd sg13_lv_pmos w=0.15u l=0.13u
+XN2 b a bn vss sg13_lv_nmos w=0.15u l=0.13u
+XN3 bn clk vss vss sg13_lv_nmos w=0.15u l=0.13u
+XN4 b clear vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* OUTPUT STAGE
+XP5 x b vdd vdd sg13_lv_pmos w=0.3u l=0.13u                      ; twice minimum, x rises fast as the next stage's clock
+XN5 x clk xn vss sg13_lv_nmos w=0.15u l=0.13u
+XN6 xn b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 .ends counterflop

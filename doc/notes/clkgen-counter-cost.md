@@ -1,65 +1,94 @@
-# Start-up hold counter on its own flop
+# Start-up hold counter on dynamic stages
 
-The start-up hold counter in clkgen is a ripple counter of six `counterflop` stages. This is a static master-slave toggle flop of 20 MOS with an asynchronous clear. Every stage toggles on the rising edge of its clk pin. The first stage is clocked by cclk, the gated counter clock that rises on every falling clk edge, and by its complement from one kit inverter (XGKB). Every later stage takes the previous stage's qb as clk and its q as clkb, so no stage needs a clock inverter of its own. The sixth stage is done. It goes high on the 32nd falling clk edge after pd falls and then stops cclk through XGK as before, so it never toggles back.
+The start-up hold counter in clkgen is a ripple counter of five dynamic toggle stages (`counterflop`) and a static done stage. The first stage is clocked by cclk, the gated counter clock that rises on every falling clk edge, and every later stage by the previous stage's output. The done stage sets done at the 32nd falling clk edge after pd falls, and done then stops cclk through XGK as before.
+
+## Counting stages
+
+`counterflop` is a true single-phase-clock flop of 11 MOS whose output x is fed back as its input, so x toggles on every rising clk edge. x is high after a clear, and stage n therefore toggles first at clk edge 2^n.
 
 | Port | Direction | Function |
 |---|---|---|
-| q, qb | out | state and its complement, q low after a clear |
-| clk, clkb | in | clock and its complement, the rising clk edge toggles q |
-| clear, clearb | in | clear while clear is high and clearb low (pd and pdb in clkgen) |
+| x | out | state, high after a clear, the next stage's clock |
+| b | out | precharged node, falls only when x rises |
+| clk | in | the rising edge toggles x |
+| clear | in | holds b low and x high while high |
 | vdd, vss | supply | |
 
-Each latch is a transmission gate into a static gate, with an inverter and a second transmission gate closing the loop. The master's gate is a NOR with clear and the slave's a NAND with clearb, so pd forces both latches whatever the clock does, and every node is driven in power-down. The master takes q while clk is low, which makes the stage a toggle. All NMOS are at the kit's minimum width of 0.15 um, and so are the PMOS except the NOR's two series devices and the pull-up of the q inverter, at 0.3 um. q is the next stage's clkb, and the wider pull-up keeps its rise close to its fall.
+Nodes a, b and x each float in one clock phase, for at most half a period of the stage's clock. That is 62.5 ns in the fifth stage. A minimum device leaks about 0.5 nA when off at ff_hot, which moves a node of 1.5 fF by about 20 mV in that time. Every device is at the kit's minimum of 0.15/0.13 um except the pull-up of x, at 0.3 um, which keeps the next stage's clock edge short.
 
-Note that the two clock phases of a stage come one inverter apart, so both transmission gates of a latch conduct for that moment. The path from the slave back into the master passes the NAND, the inverter and the NOR, which is slower than the one inverter of overlap.
+The clear input is pd or done, from one kit NAND of pdb and holdi (XCLR). Once done has stopped cclk, the stages would otherwise float for the whole conversion, and a node drifting to mid-rail would draw crowbar current. All five stages are back at zero when done rises, so this clear moves no node. With clear high every gate node of a stage is driven, whether its clock is high or low.
+
+## Done stage
+
+The done stage is two static latches that only pd clears:
+- armed is set through a pmos while c4 is low, which is first the case at the 16th edge.
+- done is set through two series pmos while armedb and b4 are both low. b4 falls only when c4 rises, at the 32nd edge.
+
+armed may be set anywhere between the 8th and the 32nd edge without harm, because b4 stays high over that whole span. Neither a later edge nor the clear by done can reset done. Each latch holds its state with an inverter and a long keeper pair (0.15/2 um nmos, 0.15/0.5 um pmos), which the set and clear devices override. holdi is the inverter of the done latch and drives XBH, XGCC and XCLR.
+
+Two sizes were raised after the first runs on commit dfdb0a6:
+- The set path was 0.3 um wide. Against the keeper, done rose slowly at ss_cold, and with a 50 ps step limit hold fell 3.0 ns after the 32nd edge, 0.9 ns before the next rising clk edge. At 0.6 um it falls 1.7 ns after the edge.
+- The pull-up of holdi was minimum size, and at ss_cold hold reached its rail more than 1 ns after pd rose. clkgen_quiet read 24.2 mV there (limit 60 mV). At 0.45 um it reads 6.1 mV.
 
 ## Device count
 
-A transistor loop run costs roughly in proportion to its device instances, idle ones included, and the loop benches in CI were over their CPU budget. The kit flop sg13g2_dfrbp_1 has 34 MOS, so the six flops were 204 of clkgen's 244 MOS. clkgen now has 162 MOS (six flops of 20 and XGKB), and the converter 597 instead of 679.
+| Counter | clkgen MOS | Counter MOS | Commit |
+|---|---|---|---|
+| six kit flops sg13g2_dfrbp_1 | 244 | 204 | e87f3fc |
+| six static counterflop stages of 20 MOS, with XGKB | 162 | 122 | 45cba53 |
+| five dynamic stages of 11 MOS, done stage of 13, XCLR | 112 | 72 | 9887877 |
+
+The count of the counter leaves out XGK, which every version has.
 
 ## Results
 
-The `clkgen` testbench drives the clock through the loop benches' driver and lets pd fall halfway through a high phase. It counts the falling clk edges from pd falling to hold falling, stops the clock low after done, pulses pd while it is stopped, and counts again once it restarts. It also gives the time from hold falling to the next rising clk edge and the largest departure of clkc and hold from the rail where they must rest. The comparator is in the bench as the load of clkc.
-
-Runs on commit 45cba53: `signoff sim signoff/adc.toml clkgen --corner tt,ss_cold,ff_hot -j 1` and `signoff sim sweeps/crossed.toml clkgen` at its six crossings.
+Every figure of the dynamic stages comes from commit 9887877. The clkgen rows come from `signoff sim signoff/adc.toml clkgen --corner tt,ss_cold,ff_hot -j 1` and `signoff sim sweeps/crossed.toml clkgen --corner ss_cold_high,ff_hot_low,sf_cold_low,fs_cold_low,ss_cold_rc_fast,ff_hot_rc_slow -j 1`.
 
 | Corner | hold_clocks | hold_clocks_after_pd | hold_lead_ps | quiet_mv |
 |---|---|---|---|---|
-| tt | 32 | 32 | 3041 | 9.2 |
-| ss_cold | 32 | 32 | 2431 | 7.1 |
-| ff_hot | 32 | 32 | 3285 | 12.4 |
-| ss_cold_high | 32 | 32 | 3002 | 8.9 |
-| ff_hot_low | 32 | 32 | 3101 | 10.4 |
-| sf_cold_low | 32 | 32 | 2822 | 9.6 |
-| fs_cold_low | 32 | 32 | 2776 | 7.7 |
-| ss_cold_rc_fast | 32 | 32 | 2434 | 7.0 |
-| ff_hot_rc_slow | 32 | 32 | 3283 | 12.1 |
+| tt | 32 | 32 | 2820 | 8.4 |
+| ss_cold | 32 | 32 | 2197 | 6.1 |
+| ff_hot | 32 | 32 | 3209 | 12.3 |
+| ss_cold_high | 32 | 32 | 2747 | 8.0 |
+| ff_hot_low | 32 | 32 | 2760 | 9.5 |
+| sf_cold_low | 32 | 32 | 2565 | 8.2 |
+| fs_cold_low | 32 | 32 | 2289 | 6.3 |
+| ss_cold_rc_fast | 32 | 32 | 2199 | 6.2 |
+| ff_hot_rc_slow | 32 | 32 | 3211 | 12.3 |
 
-The same bench on the kit flops (commit e87f3fc with the bench added) also counted 32 both times, with hold_lead_ps of 2583, 1701 and 2988 at tt, ss_cold and ff_hot. The new counter ripples faster, so hold falls earlier in the low phase.
+The bench's 1 ns step limit makes hold_lead read long. The clkgen testbench deck run by hand with every node saved and a 50 ps limit (same commit) gives 2846, 2146 and 3227 ps at tt, ss_cold and ff_hot, with hold falling 1.05, 1.74 and 0.68 ns after the 32nd edge. The same runs show every gate node of the counter within 0.2 mV of its rail from done until the pd pulse, with the clock stopped (the worst is armed at ff_hot, held by its long keeper). With the clock stopped after done, clkgen and the comparator draw 138 nA at ff_hot in that deck, against 153 nA with the cells of commit 24c3ccc, and 3.2 nA at tt.
 
-The other benches that see the counter, with each run on commit e87f3fc (kit flops) and on commit 45cba53:
+`signoff sim signoff/adc.toml hold --corner tt,ss_cold,ff_hot -j 1`:
 
-| Bench | Corner | Figure | Kit flops | counterflop | Limit |
+| Corner | hold falls | vcm | C1 common mode | V2 common mode |
+|---|---|---|---|---|
+| tt | 5.4075 us (32 clocks) | 0.4948 V | 0.4948 V | 0.4868 V |
+| ss_cold | 5.4082 us | 0.4935 V | 0.4935 V | 0.4960 V |
+| ff_hot | 5.4071 us | 0.4954 V | 0.4954 V | 0.4833 V |
+
+The other benches that see the counter were run with `signoff sim signoff/adc.toml BENCH --corner CORNER`, and the wake-up run with `--samples 0` as well. The column for the static counterflop is commit 24c3ccc, the parent of the change. The five mismatch samples of row wakeup_mismatch were not run.
+
+| Bench | Corner | Figure | Static counterflop | Dynamic stages | Limit |
 |---|---|---|---|---|---|
-| pdcells | ff_hot | pd_clkgen | 221 nA | 126 nA | |
-| pdcells | ff_hot | pd_sum_na | 804 nA | 708 nA | at most 2000 nA |
-| powerdown | ff_hot | idd_ua | 0.872 uA | 0.777 uA | at most 2 uA |
+| pdcells | ff_hot | pd_clkgen | 102.5 nA | 89.4 nA | |
+| pdcells | ff_hot | pd_sum_na | 669.0 nA | 655.9 nA | at most 2000 nA |
+| powerdown | ff_hot | idd_ua | 0.751 uA | 0.738 uA | at most 2 uA |
+| supply | tt | idd_ua | 364.29 uA | 364.30 uA | at most 500 uA |
 | wakeup | tt | density_error, nominal | 0 | 0 | at most 0.05 |
-| wakeup | tt | density_error, worst of five samples | 0.0156 | 0.0156 | at most 0.05 |
-| comp | tt | delay_1mv_ps | 570 ps | 572 ps | at most 3500 ps |
-| comp | tt | edge_spread_ps | 0.25 ps | 0.3 ps | at most 5 ps |
+
+The supply current is taken over clocks 49 to 112, after done, so it covers the stopped counter. It is the same within 0.01 uA.
 
 ## CPU time
 
-We timed `signoff sim signoff/adc.toml wakeup --corner tt -j 1` with `/usr/bin/time -v`, on a machine shared with other runs. The command runs the nominal deck and the five mismatch samples of row wakeup_mismatch.
+We timed `signoff sim signoff/adc.toml wakeup --corner tt --samples 0` with `/usr/bin/time -v`, the nominal deck alone, on commits 24c3ccc and 9887877 at the same time on a machine shared with other runs.
 
-| Tree | CPU time of the command | CPU time of a run, mean | Wall time of a run |
+| Commit | Counter | CPU time | Wall time |
 |---|---|---|---|
-| e87f3fc, kit flops | 65.8 min | 11.0 min | 9.2 to 12.2 min |
-| 45cba53, counterflop | 53.2 min | 8.9 min | 8.4 to 9.5 min |
+| 24c3ccc | static counterflop | 429.9 s | 7 min 9 s |
+| 9887877 | dynamic stages | 381.3 s | 6 min 20 s |
 
-The saving is 19%, more than the 12% of MOS that were removed.
+The run on the dynamic stages took 11% less CPU time, in line with the share of the converter's MOS instances that were removed (50 of 445, now 395). Both read a density error of 0. The same nominal run on commit be6be44 took 451 CPU-seconds (note on the merged core netlist), so single times on this shared machine vary by 5 to 10%.
 
 ## Convert at ss_cold
 
-In the note on loop runs stopping with a timestep too small at the bench clock, a short deck of the bench driver and clkgen alone stopped with a sine clock until the counter's clock was tied off, which pointed at the kit flops. With counterflop, `signoff sim signoff/adc.toml convert --corner ss_cold -j 1` on commit 45cba53 still stopped, at 2.544 us on node clk1, 0.6 ns after a rising clock edge. The counter has rested since the end of the hold at about 0.3 us, so it is not the cause of this stop, and the row stays open.
+In the note on loop runs stopping with a timestep too small at the bench clock, a short deck of the bench driver and clkgen alone stopped with a sine clock until the counter's clock was tied off, which pointed at the kit flops. With the static counterflop, `signoff sim signoff/adc.toml convert --corner ss_cold -j 1` on commit 45cba53 still stopped, at 2.544 us on node clk1, 0.6 ns after a rising clock edge. The counter rests from the end of the hold at about 0.3 us, so it is not the cause of this stop. That run has not been repeated on the dynamic stages.

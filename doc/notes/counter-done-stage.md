@@ -21,3 +21,5 @@ With the fix, single runs of `hold` (commit of this fix, `signoff sim signoff/ad
 | ff_hot | 5.4073 us | 0.4954 V | 0.4954 V | 0.4833 V |
 
 The first run at tt with the fix stopped in the simulator 11 ns after hold fell, where the comparator had begun to decide (doc/notes on the bench clock). Nothing after hold falls bears on the bench's rows, so the bench now ends at 5.4095 us, 1.2 ns after hold falls at ss_cold and 0.7 ns before the comparator's first clock.
+
+The counter has since been rebuilt on dynamic stages with a set-only done stage, which no later edge can clear (note on the start-up hold counter on dynamic stages).
