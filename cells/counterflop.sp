@@ -20,6 +20,12 @@ XN2 b a bn vss sg13_lv_nmos w=0.15u l=0.13u
 XN3 bn clk vss vss sg13_lv_nmos w=0.15u l=0.13u
 XN4 b clear vss vss sg13_lv_nmos w=0.15u l=0.13u
 
+* CLEAR OF THE SERIES NODES
+* Every stage's clock is high while clear is high, so ap and bp sit between two
+* off PMOS. Without these the power-down operating point failed at ss_cold.
+XN7 ap clear vss vss sg13_lv_nmos w=0.15u l=0.13u
+XN8 bp clear vss vss sg13_lv_nmos w=0.15u l=0.13u
+
 * OUTPUT STAGE
 XP5 x b vdd vdd sg13_lv_pmos w=0.3u l=0.13u                      ; twice minimum, x rises fast as the next stage's clock
 XN5 x clk xn vss sg13_lv_nmos w=0.15u l=0.13u

@@ -4,7 +4,7 @@ The start-up hold counter in clkgen is a ripple counter of five dynamic toggle s
 
 ## Counting stages
 
-`counterflop` is a true single-phase-clock flop of 11 MOS whose output x is fed back as its input, so x toggles on every rising clk edge. x is high after a clear, and stage n therefore toggles first at clk edge 2^n.
+`counterflop` is a true single-phase-clock flop of 13 MOS whose output x is fed back as its input, so x toggles on every rising clk edge. x is high after a clear, and stage n therefore toggles first at clk edge 2^n.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -16,7 +16,7 @@ The start-up hold counter in clkgen is a ripple counter of five dynamic toggle s
 
 Nodes a, b and x each float in one clock phase, for at most half a period of the stage's clock. That is 62.5 ns in the fifth stage. A minimum device leaks about 0.5 nA when off at ff_hot, which moves a node of 1.5 fF by about 20 mV in that time. Every device is at the kit's minimum of 0.15/0.13 um except the pull-up of x, at 0.3 um, which keeps the next stage's clock edge short.
 
-The clear input is pd or done, from one kit NAND of pdb and holdi (XCLR). Once done has stopped cclk, the stages would otherwise float for the whole conversion, and a node drifting to mid-rail would draw crowbar current. All five stages are back at zero when done rises, so this clear moves no node. With clear high every gate node of a stage is driven, whether its clock is high or low.
+The clear input is pd or done, from one kit NAND of pdb and holdi (XCLR). Once done has stopped cclk, the stages would otherwise float for the whole conversion, and a node drifting to mid-rail would draw crowbar current. All five stages are back at zero when done rises, so this clear moves no node. With clear high every node of a stage is driven, whether its clock is high or low. Two of them, ap and bp, sit between two PMOS in series that are both off while clear and the clock are high, so each has its own minimum NMOS to vss on clear (XN7, XN8). Without them the power-down operating point of the loop failed at ss_cold (doc/notes on the dynamic counter's operating point).
 
 ## Done stage
 
@@ -37,6 +37,7 @@ Two sizes were raised after the first runs on commit dfdb0a6:
 | six kit flops sg13g2_dfrbp_1 | 244 | 204 | e87f3fc |
 | six static counterflop stages of 20 MOS, with XGKB | 162 | 122 | 45cba53 |
 | five dynamic stages of 11 MOS, done stage of 13, XCLR | 112 | 72 | 9887877 |
+| the same with the clear of ap and bp, 13 MOS a stage | 122 | 82 | this note's last section |
 
 The count of the counter leaves out XGK, which every version has.
 
@@ -92,3 +93,7 @@ The run on the dynamic stages took 11% less CPU time, in line with the share of 
 ## Convert at ss_cold
 
 In the note on loop runs stopping with a timestep too small at the bench clock, a short deck of the bench driver and clkgen alone stopped with a sine clock until the counter's clock was tied off, which pointed at the kit flops. With the static counterflop, `signoff sim signoff/adc.toml convert --corner ss_cold -j 1` on commit 45cba53 still stopped, at 2.544 us on node clk1, 0.6 ns after a rising clock edge. The counter rests from the end of the hold at about 0.3 us, so it is not the cause of this stop. That run has not been repeated on the dynamic stages.
+
+## Clear of the series nodes
+
+With XN7 and XN8 added, `signoff sim signoff/adc.toml clkgen --corner tt,ss_cold,ff_hot -j 3` and `signoff sim sweeps/crossed.toml clkgen` at the six crossings count 32 and 32 clocks everywhere, with hold_lead 2176 ps at worst (ss_cold) and clkgen_quiet 12.4 mV at worst (ff_hot). pd_cells reads 665.9 nA and pd_current 0.745 uA at ff_hot. The loop rows come from the run of `.ci/run` that the README names.
