@@ -37,7 +37,7 @@ Two sizes were raised after the first runs on commit dfdb0a6:
 | six kit flops sg13g2_dfrbp_1 | 244 | 204 | e87f3fc |
 | six static counterflop stages of 20 MOS, with XGKB | 162 | 122 | 45cba53 |
 | five dynamic stages of 11 MOS, done stage of 13, XCLR | 112 | 72 | 9887877 |
-| the same with the clear of ap and bp, 13 MOS a stage | 122 | 82 | this note's last section |
+| the same with the clear of ap and bp, 13 MOS a stage | 122 | 82 | 5c32a2c |
 
 The count of the counter leaves out XGK, which every version has.
 
