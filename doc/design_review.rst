@@ -140,7 +140,7 @@ Cases of the second reading
        before pd falls.
      - bench ``hold``, which raises the references at the start and releases
        pd 5.16 us later, at every corner
-     - Fixed. The hold bench runs with this lead, and its common modes are met at every corner. The other loop benches start from the converged power-down state with the references on. The co-simulation is not built yet.
+     - Fixed. The hold bench runs with this lead, and its common modes are met at every corner. The other loop benches, the co-simulation among them, start from the converged power-down state with the references on.
 
 Review of the first cut
 -----------------------
@@ -216,7 +216,7 @@ other block on the schematic.
        retiming flop are now our own static flops of 20 and 24 MOS in place
        of the kit's 34, which cuts 92 MOS from the converter's 679.
      - the CI run itself
-     - The whole sign-off run on commit f8a80ae took 205 CPU-minutes (64 minutes on 4 cores, beside other runs) with 11 loop runs stopped early, and the test logic's flow and co-simulation add about 3 and 16. The run of ``.ci/run`` on commit 855f306 took 227 CPU-minutes and 42 minutes 38 seconds on 8 cores, with two spectrum runs beside it. A run in which every loop run finishes would take about 250 CPU-minutes at the default tolerance and about 350 at chgtol=1e-15 (case 24), above the 200 CPU-minutes that a 2-core machine can finish in 120 minutes. The CPU time of each loop run is in doc/notes on the bench clock.
+     - The whole sign-off run on commit f8a80ae took 205 CPU-minutes (64 minutes on 4 cores, beside other runs) with 11 loop runs stopped early, and the test logic's flow and co-simulation add about 3 and 16. The run of ``.ci/run`` on commit 855f306 took 227 CPU-minutes and 42 minutes 38 seconds on 8 cores, with two spectrum runs beside it. A run in which every loop run finishes would take about 250 CPU-minutes at the default tolerance and about 350 at chgtol=1e-15 (case 24), above the 200 CPU-minutes that a 2-core machine can finish in 120 minutes. The CPU time of each loop run is in doc/notes on the bench clock. Every loop run now finishes, and case 27 gives the present cost.
    * - 17
      - odac's 4:1 source mirror multiplied the bias chain's noise, and .noise
        gave 8.3 nA from 10 kHz to 1 MHz at ss_cold, most of it from odac.
@@ -226,7 +226,7 @@ other block on the schematic.
        line, and the mirrors run at low gm/I.
      - bench ``noise`` (row ``noise``, 4 nA, every corner, an estimate from
        .noise) and bench ``odacstart`` (row ``odac_start``, 3%)
-     - Met: 3.48, 3.30 and 3.78 nA, and 3.20 to 3.93 nA at the crossed corners. IFS is back within 1.14, 0.81 and 2.39% of its settled value at the end of the hold. Bias and odac draw about 10 uA more.
+     - Met then: 3.48, 3.30 and 3.78 nA, and 3.20 to 3.93 nA at the crossed corners, without int1 in the bench (case 28 counts it). IFS is back within 1.14, 0.81 and 2.39% of its settled value at the end of the hold. Bias and odac draw about 10 uA more.
    * - 18
      - pm and pm_int took their AC analysis from ngspice's transient
        fallback, so the margins could belong to another state.
@@ -235,7 +235,7 @@ other block on the schematic.
        They print each OTA's output common mode from that operating point.
      - rows ``ota1_out_cm`` (25 mV), ``int1_out_cm`` and ``int2_out_cm`` (50
        mV), at every corner
-     - Met: the operating points converge by gmin stepping at every corner. ota1 sits 9.8, 8.1 and 6.7 mV from vcm, int1 11.4, 12.6 and 10.2 mV, int2 14.2, 15.8 and 12.8 mV (35 to 43 mV before int1's bias fix).
+     - pm's operating point still fell back at ss_cold (case 29); pm_int converges by gmin stepping at every corner. ota1 sat 9.8, 8.1 and 6.7 mV from vcm, int1 11.4, 12.6 and 10.2 mV, int2 14.2, 15.8 and 12.8 mV (35 to 43 mV before int1's bias fix).
    * - 19
      - ``make test`` stopped at "No module named pytest" in a clean clone with
        an empty HOME.
@@ -253,7 +253,7 @@ other block on the schematic.
        at ss_cold), and odac's cascodes were resized with its redesign. ota1's
        reference is unchanged, because ota1 is drawn.
      - benches ``pm_int``, ``noise`` and ``odac``
-     - Fixed for the tails: the integrators' output common modes moved from 35 to 43 mV off their references to 10 to 16 mV. ota1's reference and pb leg now have replica cascodes too (drawn in the core), and its tail gives 19.9 to 20.0 uA at the three corners against 16.7 to 18.8 uA before (bench ``pm``, commit ebc7883). ota1's CMFB tail XMCT is still 32 mV short of saturation at ss_cold, and its current 5% low, which the CMFB loop absorbs.
+     - Fixed for the tails: the integrators' output common modes moved from 35 to 43 mV off their references to 10 to 16 mV. ota1's reference and pb leg now have replica cascodes too (drawn in the core), and its tail gives 19.9 to 20.0 uA at the three corners against 16.7 to 18.8 uA before (bench ``pm``, commit ebc7883). ota1's CMFB tail XMCT was still 32 mV short of saturation at ss_cold (case 30).
    * - 21
      - The comp bench's clock was a hand-typed PWL of 120 lines.
      - low
@@ -304,9 +304,8 @@ other block on the schematic.
        chgtol=1e-15 stopped nowhere. Each run then costs about what it costs
        at the default when it finishes, but the whole run took 318
        CPU-minutes, which CI cannot pay (case 16).
-     - every loop run in CI; ``make tight`` (sweeps/tight.toml, chgtol=1e-15)
-       outside CI for the decks that stopped
-     - Open: 11 of the 24 loop runs of commit f8a80ae stopped, and their rows stand in signoff/pending with reasons that start with 'tool:', beside the figures at chgtol=1e-15.
+     - every loop run in CI
+     - 11 of the 24 loop runs of commit f8a80ae stopped. Every loop configuration now runs at chgtol=1e-15 (case 26).
    * - 25
      - The hold counter's sixth stage (done) missed its toggle at the 32nd
        edge in the bench ``hold`` at tt, so the counter wrapped and the
@@ -320,4 +319,100 @@ other block on the schematic.
        comparator's first clock after hold falls.
      - bench ``hold`` (its rows), bench ``clkgen`` (``hold_clocks``, every
        corner)
-     - Met in ``hold``: hold falls after 32 clocks at every corner (doc/notes on the counter's done stage). The old flop counted 32 at a 0.2 ns step limit and missed at 2 ns, so the margin had depended on the step size. ``clkgen`` counted 32 at ff_hot, and its runs at tt and ss_cold stopped in the simulator (case 24).
+     - Met in ``hold``: hold falls after 32 clocks at every corner (doc/notes on the counter's done stage). The old flop counted 32 at a 0.2 ns step limit and missed at 2 ns, so the margin had depended on the step size. The counter is now on dynamic stages with a set-only done stage (case 27), and ``clkgen`` counts 32 at every corner and crossing.
+
+Review of the extracted loop
+----------------------------
+
+A review of the loop on the extracted core, and the runs that followed it,
+found the cases below. Unless a row names another run, figures are from the
+run of ``.ci/run`` in a clean clone of commit 1c9971e, with the merged
+extraction of the core and every other block on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - 26
+     - Loop runs still stopped with a timestep too small in sign-off (12 of
+       25 in the run on commit c960695), so eleven rows stood as 'tool:' rows,
+       and ``make`` stopped at 2.6 us in a clean clone.
+     - high
+     - The stops are the project's own to mend (case 24): every loop
+       configuration now runs at chgtol=1e-15, and the long runs keep
+       reltol=1e-4 beside it. ``make`` builds the merged extraction of the
+       core before it runs ``convert``.
+     - every loop run in CI; ``make`` in a clean clone
+     - Met: no loop run stopped. Wake-up reads 0, 0 and 0.016 at tt, ss_cold and ff_hot and 0 to 0.016 in the five samples, ``convert`` 0.016, 0.031 and 0.016, ``blocker`` 0, test mode 0 at 351.8 uA, ``clkgen`` 32 clocks at every corner, and ``cosim`` passes. ``make`` in a clean clone of commit 52d26c3 with an empty HOME printed the densities 0.25, 0.516 and 0.75 (error 0.016).
+   * - 27
+     - CI at chgtol=1e-15 took 246 CPU-minutes, above the 200 that a 2-core
+       machine can finish in 120 minutes.
+     - high
+     - The loop benches simulate a merged extraction of the core (parallel
+       fingers as one instance with m, shorted dummies dropped, 142 MOS to
+       45), the hold counter counts on five dynamic toggle stages and a
+       set-only done stage (122 MOS to 82), and the bench ``hold`` runs its
+       power-down at a 10 ns step limit. A shorter comparator bench was
+       tried and taken back, because it read 107 ps of edge spread at
+       ss_cold_high.
+     - the CI run itself
+     - 204 CPU-minutes and 34 min 47 s on 8 cores, with a crossed-corner run of 33 CPU-minutes beside it. The nominal wake-up run at tt took 596 CPU-seconds on Magic's netlist, 451 on the merged one and 381 with the dynamic counter (single runs on a shared machine, doc/notes on the merged core and on the counter). CPU times on this machine move by up to half with its load, so the figure is not exact: a run of the same benches on commit e56fd61, in which two runs at ss_cold gave no figure, took 119 CPU-minutes.
+   * - 28
+     - The noise bench left int1 out: V2 was loaded by two silent 100 kOhm
+       resistors, so neither int1's OTA nor its Rin1 and Rdac1 legs made
+       noise. Counted, they lift the row at ff_hot_rc_slow from 3.93 to
+       4.21 nA.
+     - medium
+     - The bench holds int1, int2, the moddac legs and the comparator load,
+       closes each integrator at DC with a 1 MH choke and takes the noise at
+       int2's output. ota1's CMFB half loads and diodes are 0.6u/1.2u
+       (case 30). Cutting odac's noise alone failed its start-up row (doc/notes
+       on odac noise).
+     - bench ``noise`` (row ``noise``), ``make crossed``
+     - Met at the sign-off corners: 3.63, 3.46 and 3.91 nA. Missed at ff_hot_rc_slow: 4.15 nA (``make crossed``, commit 1c9971e), after three recorded attempts that reached 4.03 nA at best and each missed another row. It stands in signoff/pending.
+   * - 29
+     - The pm operating point fell back to a transient one at ss_cold, where
+       dynamic gmin, true gmin and source stepping all failed, and the
+       fallback left int2 saturated.
+     - medium
+     - Nodesets on the balanced state, ngspice's transient fallback turned
+       off, 5000 Newton iterations (1000 ended in ota1's low state at
+       ss_cold_high), and a printed ``op_converged`` that is 1 only when the
+       op and all four ac runs converged.
+     - bench ``pm``, row ``pm_converged`` (every corner, and the six
+       crossings in ``make crossed``)
+     - Met: ``op_converged`` is 1 at the three corners and at the six crossings (``make crossed``, commit 1c9971e).
+   * - 30
+     - ota1's CMFB tail XMCT was 32 mV short of saturation at ss_cold, so the
+       CMFB loop gain and its tail current moved with supply.
+     - low
+     - The CMFB pair is 8 input-pair units a side (5u/2u, deep weak
+       inversion), the CMFB diodes and load halves are 0.6u/1.2u and the
+       sense capacitors 0.37 pF a side, all drawn. A first attempt with 16
+       units a side missed hold_v2_cm at ff_hot (0.459 V), because the
+       pair's gate slowed the sense node (doc/notes on the CMFB tail).
+     - bench ``pm``, row ``ota1_cmfb_tail_margin``
+     - Met: 72.8, 24.7 and 122.9 mV, and 24.7 to 123 mV at the crossings. ota1_pm_cm is 56.6, 57.3 and 55.7 deg (65.1, 66.5 and 63.9 before), and hold_v2_cm 0.496, 0.498 and 0.491 V.
+   * - 31
+     - Test inputs that the project writes had no folder of their own.
+     - low
+     - Test inputs written here are in tests/cases (the netlist with
+       parallel fingers, a swapped pair and a shorted dummy that the merge
+       script is tested on). The density and SNDR tests make their streams
+       in code.
+     - ``make pytest``
+     - Met: 32 tests pass, 10 of them on the merge script.
+   * - 32
+     - The README read as a history of the stops.
+     - low
+     - The README keeps the design, its block diagram, its results with the
+       run that made them, its ports and how to build and test it. The
+       history is in doc/notes, and test mode has a document of its own in doc/.
+     - reading
+     - Done.

@@ -13,29 +13,32 @@ The sign-off corners pair slow process with low supply and cold, and fast proces
 
 ## Results
 
-From `make crossed` (`signoff run sweeps/crossed.toml`) on commit 807ebf1, whose cells and benches are those of commit f8a80ae, with the extracted core and every other block on the schematic, at a charge tolerance of 1 fC (doc/notes on the bench clock). It ended SIGNOFF PASS: every row is met at every crossing, and no block stopped working. The noise row is not from that run. It comes from `signoff sim sweeps/crossed.toml noise` on commit 69b1b26, whose noise testbench also counts int1, int2 and the moddac legs (doc/notes on the noise of int1), and it misses at ff_hot_rc_slow. The noise figure is an estimate from .noise.
+From `make crossed` (`signoff run sweeps/crossed.toml -j 3`) in a clean clone of commit 1c9971e, with the merged extraction of the core and every other block on the schematic, at a charge tolerance of 1 fC (12 min 48 s, 33 CPU-minutes). It ended SIGNOFF OPEN. Every row is met at every crossing except the noise at ff_hot_rc_slow, 4.15 nA against 4 nA, which stands in signoff/pending. No block stopped working. The noise figure is an estimate from .noise, and since this run it counts int1, int2 and the moddac legs.
 
 | Row | Limit | ss_cold_high | ff_hot_low | sf_cold_low | fs_cold_low | ss_cold_rc_fast | ff_hot_rc_slow |
 |---|---|---|---|---|---|---|---|
-| ota1_pm_dm | at least 55 deg | 63.5 | 77.6 | 63.4 | 63.5 | 64.4 | 72.4 |
-| ota1_pm_cm | at least 45 deg | 66.0 | 68.5 | 65.1 | 68.3 | 62.2 | 68.0 |
-| ota1_out_cm | at most 25 mV | 3.39 | 2.99 | 3.63 | 7.37 | 3.99 | 0.98 |
+| ota1_pm_dm | at least 55 deg | 62.0 | 76.6 | 62.2 | 62.3 | 63.5 | 70.9 |
+| ota1_pm_cm | at least 45 deg | 57.1 | 57.3 | 56.1 | 56.5 | 52.5 | 60.2 |
+| ota1_out_cm | at most 25 mV | 6.60 | 3.42 | 6.07 | 7.15 | 8.20 | 3.09 |
+| ota1_cmfb_tail_margin | at least 0 mV | 32.1 | 114 | 46.9 | 81.7 | 24.7 | 123 |
+| pm_converged | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | int_pm_dm | at least 55 deg | 64.7 | 63.5 | 65.0 | 68.7 | 62.3 | 72.4 |
 | int_pm_cm | at least 45 deg | 56.7 | 54.9 | 57.0 | 61.7 | 46.6 | 62.7 |
 | int1_out_cm | at most 50 mV | 10.5 | 11.6 | 10.4 | 12.5 | 12.6 | 10.2 |
 | int2_out_cm | at most 50 mV | 14.3 | 13.6 | 14.0 | 14.5 | 15.8 | 12.8 |
-| comp_delay | at most 3500 ps | 678 | 530 | 816 | 805 | 1250 | 393 |
-| comp_edge_spread | at most 5 ps | 0.2 | 0.05 | 0.05 | 0.1 | 0.25 | 0.05 |
-| hold_clocks, hold_clocks_after_pd | exactly 32 | 32, 32 | 32, 32 | 32, 32 | 32, 32 | 32, 32 | 32, 32 |
-| hold_lead | at least 0 ps | 2900 | 2910 | 2680 | 2630 | 2260 | 3170 |
-| clkgen_quiet | at most 60 mV | 8.8 | 10.7 | 9.6 | 7.3 | 6.9 | 13.1 |
+| comp_delay | at most 3500 ps | 676 | 528 | 811 | 802 | 1241 | 392 |
+| comp_edge_spread | at most 5 ps | 0.2 | 0.05 | 0.1 | 0.1 | 0.25 | 0.05 |
+| hold_clocks | exactly 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| hold_clocks_after_pd | exactly 32 | 32 | 32 | 32 | 32 | 32 | 32 |
+| hold_lead | at least 0 ps | 2750 | 2761 | 2564 | 2295 | 2204 | 3214 |
+| clkgen_quiet | at most 60 mV | 7.97 | 9.25 | 8.19 | 6.38 | 6.10 | 12.2 |
 | int1_headroom | at least 0 uA | 32.3 | 28.7 | 31.8 | 31.3 | 31.8 | 30.1 |
 | int1_excursion | at most 70 mV | 28.9 | 59.6 | 34.9 | 37.4 | 42.3 | 40.2 |
 | inswitch_ron | at most 300 Ohm | 50.5 | 102 | 140 | 99.0 | 173 | 54.3 |
-| pd_cells | at most 2000 nA |  | 612 |  |  |  | 669 |
-| noise | at most 4 nA | 3.49 | 3.96 | 3.37 | 3.40 | 3.33 | 4.21 (missed) |
+| pd_cells | at most 2000 nA |  | 607 |  |  |  | 666 |
+| noise | at most 4 nA | 3.46 | 3.91 | 3.34 | 3.37 | 3.30 | 4.15 |
 | odac_ifs | 9.5 to 10.5 uA | 9.95 | 9.86 | 9.80 | 9.87 | 9.83 | 9.91 |
 
-The noise at ff_hot_rc_slow is missed by 0.21 nA since the testbench counts the integrators (3.93 nA without them). The tightest met margins are the integrators' common-mode phase margin at ss_cold_rc_fast (46.6 deg against 45) and the noise at ff_hot_low (3.96 nA against 4). The run on commit 4f5cb82, before ota1's replica cascodes, the integrators' hold and the counter's fix, gave the same picture (ota1_pm_dm 67.0 to 80.5 deg, int_pm_cm 47.7 deg at ss_cold_rc_fast).
+The noise at ff_hot_rc_slow was 3.93 nA in the run on commit 807ebf1, when the bench left int1 out. Counting int1 and its legs raised it to 4.21 nA, and ota1's larger CMFB half loads brought it to 4.15 nA. Three recorded attempts on odac and on ota1's load did not bring it under 4 nA without missing another row (doc/notes on the noise of int1). The other tight margins are the integrators' common-mode phase margin at ss_cold_rc_fast (46.6 deg against 45) and ota1's CMFB tail at ss_cold_rc_fast (24.7 mV above saturation).
 
 Test mode at ss_cold and ff_hot, the other corners of the test-mode rows, is a loop run and has its own target, `make testmode-corners`.
