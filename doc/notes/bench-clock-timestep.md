@@ -109,3 +109,7 @@ The co-simulation (bench `cosim`, 2.12 us) took 16.4 CPU-minutes in a single run
 ## A whole run at chgtol=1e-15
 
 `signoff run signoff/adc.toml` in a clean clone of commit d1ec9f2 with options = "method=trap chgtol=1e-15" (6 cores, one spectrum run beside it) ran every one of its 25 loop runs through. Every row that stands in signoff/pending as 'tool:' was met: test mode 0 (0.625 and 0.875) at 351.9 uA, wake-up 0, 0 and 0.016 at tt, ss_cold and ff_hot and 0 to 0.016 in the five samples, `convert` 0.016 at every corner, `blocker` 0.016, `clkgen` 32 clocks at every corner, and `cosim` passed (done at 2.084 us, density 0.867). The supply current read 364.3 uA. The wall time of a run was about that of the same run at the default where it finished (`convert` 1719 to 1853 s against 1808 s, wake-up 769 to 873 s against 729 to 849 s), so the 45% of the single comparison above overstates the cost. A whole run now costs what every loop run costs when none stops, well over 200 CPU-minutes, and that is the budget question, not the tolerance.
+
+## Charge tolerance in every loop configuration
+
+Every loop configuration (signoff/adc.toml and the sweeps) now runs at chgtol=1e-15, and the long runs keep reltol=1e-4 beside it. No row stands as a 'tool:' row for a stopped run. In the run of `.ci/run` on commit 1c9971e no loop run stopped, and every loop row was met at every corner and sample. A run that stops again is mended in its deck, its options or the circuit, with tighter settings only. The cost of the whole run came down with a merged extraction of the core and a lighter hold counter (doc/notes on the merged core and on the counter's cost).
