@@ -68,7 +68,7 @@ A diagnostic copy of the kit's PSP 103 source, compiled with OpenVAF outside the
 
 This explains why the stops are rare (one solve in several hundred thousand), exact for a given deck, and moved but not cured by any option that changes the trajectory. Options that act on the Newton step itself do not reach it: `nodedamping` acts only at the operating point, itl4 is clamped, and pivtol=1e-9 stopped the wake-up deck at its first time point. chgtol=1e-16 and pivtol=1e-9 each still stopped the `clkgen` deck (2.605 us, at 2.3 and 1.2 times the CPU time); reltol=3e-4 ran it through at 1.85 times the CPU time, which CI cannot pay on every loop run.
 
-A second `tran` in the same deck after a stop runs through from a new operating point (tried on the `clkgen` deck with a 0.9 ns step limit), but sign-off voids any run whose log holds an ngspice error, so a retry inside the bench cannot give a figure, and the stop message is not to be hidden. The stops are therefore a defect of the simulator, not of a block, and a row whose run stops stands in signoff/pending with a reason that starts with 'tool:', the figure of the same deck from a single run outside sign-off beside it where one exists.
+A second `tran` in the same deck after a stop runs through from a new operating point (tried on the `clkgen` deck with a 0.9 ns step limit), but sign-off voids any run whose log holds an ngspice error, so a retry inside the bench cannot give a figure, and the stop message is not to be hidden. The stops were then taken for a defect of the simulator, and a row whose run stopped stood in signoff/pending with a reason that started with 'tool:'. That was wrong, because the simulator's options are the project's own, and the charge tolerance below mends them.
 
 The bench `cosim` (commit 774c634), the test logic in d_cosim beside the loop with trtol set back to 7, stopped at tt at 1.98861 us, 0.33 ns after a rising clock edge, after 16.4 CPU-minutes and 12 clocks before done.
 
@@ -88,7 +88,7 @@ We measured the stop rate on the `clkgen` deck at tt (clkgen and the comparator,
 
 The five wake-up decks of commit f8a80ae that stopped (tt, ff_hot, samples 1, 4 and 5) all ran through with chgtol=1e-15 added, and read density errors of 0, 0.016, 0, 0 and 0.016. A wake-up deck that finishes at the default (sample 2) took 547 CPU-seconds at the default and 791 with chgtol=1e-15, on the same loaded machine, so the cure costs about 45% on a loop run.
 
-Sign-off keeps the default for now. The whole run on commit f8a80ae took 205 CPU-minutes (12,294 s of user time, 64 minutes on 4 cores while other runs shared the machine) with 11 runs stopped early, and a run in which every loop run finishes would take about 250 at the default and about 350 at chgtol=1e-15, more than a 2-core machine can finish in 120 minutes. The rows of the stopped runs stand in signoff/pending with reasons that start with 'tool:', beside the figures of the same decks at chgtol=1e-15 from `make tight` (sweeps/tight.toml), outside CI.
+Sign-off first kept the default. The whole run on commit f8a80ae took 205 CPU-minutes (12,294 s of user time, 64 minutes on 4 cores while other runs shared the machine) with 11 runs stopped early, and a run in which every loop run finishes would take about 250 at the default and about 350 at chgtol=1e-15, more than a 2-core machine can finish in 120 minutes. The rows of the stopped runs stood in signoff/pending as 'tool:' rows until every loop configuration took the charge tolerance (last section).
 
 Wall time of each run that finished in that whole run (4 runs at a time on a loaded 8-core machine, so about 1.2 times the CPU time):
 
