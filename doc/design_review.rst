@@ -326,7 +326,7 @@ Review of the extracted loop
 
 A review of the loop on the extracted core, and the runs that followed it,
 found the cases below. Unless a row names another run, figures are from the
-run of ``.ci/run`` in a clean clone of commit 1c9971e, with the merged
+run of ``.ci/run`` in a clean clone of commit 3b2e019, with the merged
 extraction of the core and every other block on the schematic.
 
 .. list-table::
@@ -349,7 +349,7 @@ extraction of the core and every other block on the schematic.
        reltol=1e-4 beside it. ``make`` builds the merged extraction of the
        core before it runs ``convert``.
      - every loop run in CI; ``make`` in a clean clone
-     - Met: no loop run stopped. Wake-up reads 0, 0 and 0.016 at tt, ss_cold and ff_hot and 0 to 0.016 in the five samples, ``convert`` 0.016, 0.031 and 0.016, ``blocker`` 0, test mode 0 at 351.8 uA, ``clkgen`` 32 clocks at every corner, and ``cosim`` passes. ``make`` in a clean clone of commit 52d26c3 with an empty HOME printed the densities 0.25, 0.516 and 0.75 (error 0.016).
+     - Met: no loop run stopped. Wake-up reads 0, 0 and 0.016 at tt, ss_cold and ff_hot and 0 to 0.016 in the five samples, ``convert`` 0.016, 0.031 and 0.016, ``blocker`` 0, test mode 0 at 351.8 uA, ``clkgen`` 32 clocks at every corner, and ``cosim`` passes. The run on commit 1c9971e printed the same figures. ``make`` in a clean clone of commit 52d26c3 with an empty HOME printed the densities 0.25, 0.516 and 0.75 (error 0.016).
    * - 27
      - CI at chgtol=1e-15 took 246 CPU-minutes, above the 200 that a 2-core
        machine can finish in 120 minutes.
@@ -362,7 +362,7 @@ extraction of the core and every other block on the schematic.
        tried and taken back, because it read 107 ps of edge spread at
        ss_cold_high.
      - the CI run itself
-     - 204 CPU-minutes and 34 min 47 s on 8 cores, with a crossed-corner run of 33 CPU-minutes beside it. The nominal wake-up run at tt took 596 CPU-seconds on Magic's netlist, 451 on the merged one and 381 with the dynamic counter (single runs on a shared machine, doc/notes on the merged core and on the counter). CPU times on this machine move by up to half with its load, so the figure is not exact: a run of the same benches on commit e56fd61, in which two runs at ss_cold gave no figure, took 119 CPU-minutes.
+     - 160 CPU-minutes and 25 min 54 s on 8 cores with nothing beside it. The run on commit 1c9971e, with the same circuits and a crossed-corner run beside it, took 204 CPU-minutes and 34 min 47 s. The loop runs are about 137 of the 160: convert 15 minutes a corner, wake-up 7.5 to 7.9 a run (eight runs), supply_test 11, cosim 8.4, blocker 6.7 and supply 4. The nominal wake-up run at tt took 596 CPU-seconds on Magic's netlist, 451 on the merged one and 381 with the dynamic counter (single runs on a shared machine, doc/notes on the merged core and on the counter). CPU times on this machine move with its load, by about a quarter between these two runs.
    * - 28
      - The noise bench left int1 out: V2 was loaded by two silent 100 kOhm
        resistors, so neither int1's OTA nor its Rin1 and Rdac1 legs made

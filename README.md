@@ -27,7 +27,7 @@ The cells are in cells/ (one block a file), the modulator and the top level `fad
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 1c9971e on this machine, which ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the converter (34 min 47 s on 8 cores, 204 CPU-minutes). The core is extracted and every other block is on the schematic. Every loop run finished at the charge tolerance of 1 fC that all loop configurations use (doc/notes on the bench clock). Rows marked open stand in signoff/pending.
+The figures below come from `.ci/run` in a clean clone of commit 3b2e019 on this machine, with an empty HOME, which ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the converter (25 min 54 s on 8 cores with nothing beside it, 160 CPU-minutes). An earlier run on commit 1c9971e, whose circuits and benches are the same, printed the same figures. The core is extracted and every other block is on the schematic. Every loop run finished at the charge tolerance of 1 fC that all loop configurations use (doc/notes on the bench clock). Rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
