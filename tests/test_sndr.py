@@ -122,3 +122,25 @@ def test_short_record_with_tone_on_third_bin():
     ratio, amplitude = sndr.measure(signal + third, RATE, tone, BAND)
     assert ratio == pytest.approx(60.0, abs=0.5)
     assert amplitude == pytest.approx(20 * numpy.log10(0.5), abs=0.1)
+
+
+@pytest.mark.parametrize("tone_bin", [13, 422])
+def test_tone_amplitude_in_and_out_of_band(tone_bin):
+    tone = tone_bin * RATE / LENGTH
+    noise = numpy.random.default_rng(11).normal(0.0, 1e-3, LENGTH)
+    strong = sndr.tone_amplitude(sine(0.4, tone=tone) + noise, RATE, tone)
+    weak = sndr.tone_amplitude(sine(0.1, tone=tone) + noise, RATE, tone)
+    assert strong == pytest.approx(0.4, rel=0.01)
+    assert weak == pytest.approx(0.1, rel=0.01)
+
+
+def test_tone_amplitude_ignores_a_neighbour_tone():
+    tone = 422 * RATE / LENGTH
+    other = 13 * RATE / LENGTH
+    amplitude = sndr.tone_amplitude(sine(0.1, tone=tone) + sine(0.5, tone=other), RATE, tone)
+    assert amplitude == pytest.approx(0.1, rel=0.01)
+
+
+def test_tone_amplitude_refuses_a_tone_off_its_bin():
+    with pytest.raises(StreamError, match="not on a bin"):
+        sndr.tone_amplitude(sine(0.5), RATE, 422.5 * RATE / LENGTH)

@@ -53,6 +53,15 @@ def measure(samples, rate_hz, tone_hz, band_hz):
     return 10 * math.log10(signal / noise), amplitude_db
 
 
+def tone_amplitude(samples, rate_hz, tone_hz):
+    """Amplitude of a tone on a bin, in band or out of it, from a Hann-windowed DFT."""
+    samples = numpy.asarray(samples, dtype=float)
+    center = tone_bin(tone_hz, rate_hz, len(samples))
+    power, window_power = spectrum(samples - numpy.mean(samples))
+    lobe = power[center - LOBE:center + LOBE + 1]
+    return math.sqrt(4 * numpy.sum(lobe) / (len(samples) * window_power))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("trace", help="wrdata file with columns time clk pd bs")
