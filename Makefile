@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all loop test pytest signoff bench layout extracted cosim crossed sndr-transistor testmode-corners clean
+.PHONY: all loop test pytest signoff bench model layout extracted cosim crossed sndr-transistor sndr-reltol testmode-corners clean
 
 all: loop
 
@@ -18,6 +18,10 @@ loop: extracted
 bench: extracted cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# LOOP MODEL AT ONE CORNER
+model: $(VENV) extracted
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-$(CORNER)
+
 # CROSSED CORNERS, OUTSIDE CI
 crossed: extracted
 	signoff run sweeps/crossed.toml
@@ -25,6 +29,13 @@ crossed: extracted
 # LOOP SPECTRUM ON TRANSISTORS, OUTSIDE CI
 sndr-transistor: $(VENV) extracted
 	signoff sim sweeps/long.toml sndr --corner $(CORNER) --out build/sndr-$(CORNER)
+
+# THE SAME SPECTRUM AT RELTOL=3E-5, OUTSIDE CI
+# The configuration is sweeps/long.toml with the tolerance tightened, written
+# into build/ for the run.
+sndr-reltol: $(VENV) extracted
+	sed -e 's/reltol=1e-4/reltol=3e-5/' -e 's/^minutes = 300/minutes = 600/' sweeps/long.toml > build/long_3e5.toml
+	signoff sim build/long_3e5.toml sndr --corner $(CORNER) --out build/sndr-$(CORNER)-3e5
 
 # TEST MODE AT SS_COLD AND FF_HOT, OUTSIDE CI
 testmode-corners: extracted

@@ -144,3 +144,16 @@ def test_tone_amplitude_ignores_a_neighbour_tone():
 def test_tone_amplitude_refuses_a_tone_off_its_bin():
     with pytest.raises(StreamError, match="not on a bin"):
         sndr.tone_amplitude(sine(0.5), RATE, 422.5 * RATE / LENGTH)
+
+
+def test_harmonics_read_their_levels_in_either_order():
+    noise = numpy.random.default_rng(13).normal(0.0, 1e-6, LENGTH)
+    second = sine(0.5e-3, tone=2 * TONE)   # -60 dBc
+    third = sine(0.05e-3, tone=3 * TONE)   # -80 dBc
+    levels = sndr.harmonics(sine(0.5) + second + third + noise, RATE, TONE, BAND)
+    assert levels["h2_dbc"] == pytest.approx(-60.0, abs=0.3)
+    assert levels["h3_dbc"] == pytest.approx(-80.0, abs=0.3)
+    swapped = sndr.harmonics(sine(0.5) + sine(0.05e-3, tone=2 * TONE) + sine(0.5e-3, tone=3 * TONE)
+                             + noise, RATE, TONE, BAND)
+    assert swapped["h2_dbc"] == pytest.approx(-80.0, abs=0.3)
+    assert swapped["h3_dbc"] == pytest.approx(-60.0, abs=0.3)

@@ -62,6 +62,24 @@ def tone_amplitude(samples, rate_hz, tone_hz):
     return math.sqrt(4 * numpy.sum(lobe) / (len(samples) * window_power))
 
 
+def harmonics(samples, rate_hz, tone_hz, band_hz, orders=(2, 3)):
+    """Each in-band harmonic's power relative to the tone in dBc, and the mean bin at the band edge."""
+    samples = numpy.asarray(samples, dtype=float)
+    length = len(samples)
+    center = tone_bin(tone_hz, rate_hz, length)
+    edge = int(math.floor(band_hz * length / rate_hz))
+    power, _ = spectrum(samples - numpy.mean(samples))
+    signal = numpy.sum(power[center - LOBE:center + LOBE + 1])
+    levels = {}
+    for order in orders:
+        bin_ = order * center
+        if bin_ + LOBE > edge:
+            continue
+        levels[f"h{order}_dbc"] = 10 * math.log10(numpy.sum(power[bin_ - LOBE:bin_ + LOBE + 1]) / signal)
+    levels["edge_dbc"] = 10 * math.log10(numpy.mean(power[edge - 1:edge + 1]) / signal)
+    return levels
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("trace", help="wrdata file with columns time clk pd bs")
@@ -80,12 +98,15 @@ def main(argv=None):
                               f"record needs {args.skip + args.record}")
         record = 2.0 * numpy.array(bits[args.skip:args.skip + args.record]) - 1.0
         ratio, amplitude = measure(record, args.rate, args.tone, args.band)
+        levels = harmonics(record, args.rate, args.tone, args.band)
     except StreamError as error:
         print(f"sndr: {error}", file=sys.stderr)
         return 2
 
     print(f"{args.prefix}tone_dbfs = {amplitude:.3f}")
     print(f"{args.prefix}sndr_db = {ratio:.3f}")
+    for name, level in levels.items():
+        print(f"{args.prefix}{name} = {level:.2f}")
     return 0
 
 
