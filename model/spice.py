@@ -21,8 +21,11 @@ def corner_files():
         raise SpiceError(f"{missing.args[0]} is not set, so no corner is in force") from None
 
 
-def run(deck, workdir, name=None, replace=None):
-    """Runs deck (a body under model/decks) and returns what it printed as name = number."""
+def run(deck, workdir, name=None, replace=None, tolerate=()):
+    """Runs deck (a body under model/decks) and returns what it printed as name = number.
+
+    tolerate holds patterns of log lines that are not failures for this deck.
+    """
     header, netlist = corner_files()
     body = (ROOT / "model" / "decks" / deck).read_text()
     body = body.replace("$ROOT", str(ROOT))
@@ -41,7 +44,8 @@ def run(deck, workdir, name=None, replace=None):
     (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
     failed = [line for line in (result.stdout + result.stderr).splitlines()
               if re.search(r"\berror\b|timestep too small|singular matrix|no convergence",
-                           line, re.IGNORECASE)]
+                           line, re.IGNORECASE)
+              and not any(re.search(pattern, line) for pattern in tolerate)]
     if result.returncode != 0 or failed:
         raise SpiceError(f"{name}: ngspice failed ({result.returncode}): "
                          + (failed[0] if failed else "see its log"))
