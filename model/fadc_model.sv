@@ -12,7 +12,7 @@ module fadc_model (
 );
 
   // PARAMETERS
-  real rs, c1, r1, r2, c2;
+  real rs, ron, rtest, kinj, c1, r1, r2, c2;
   real ota1_a0, ota1_p1, ota1_p2;
   real rin1, rdac1, ci1, cv1, int1_a0, int1_gbw, int1_vlin;
   real r21, rdac2, cz, int2_a0, int2_gbw, int2_vlin;
@@ -30,7 +30,8 @@ module fadc_model (
   endtask
 
   initial begin
-    need("rs", rs); need("c1", c1); need("r1", r1); need("r2", r2); need("c2", c2);
+    need("rs", rs); need("ron", ron); need("rtest", rtest); need("kinj", kinj);
+    need("c1", c1); need("r1", r1); need("r2", r2); need("c2", c2);
     need("ota1_a0", ota1_a0); need("ota1_p1", ota1_p1); need("ota1_p2", ota1_p2);
     need("rin1", rin1); need("rdac1", rdac1); need("ci1", ci1); need("cv1", cv1);
     need("int1_a0", int1_a0); need("int1_gbw", int1_gbw); need("int1_vlin", int1_vlin);
@@ -84,8 +85,15 @@ module fadc_model (
   task automatic derivatives(input real t);
     real id, source_conductance, idac, leg1, leg2, vg, vin1, in1, in2, dx;
 
-    id = test ? itest : iin;
-    source_conductance = test ? 0.0 : 1.0 / rs;
+    // The mixer's Norton source reaches C1 through the input switch; in test
+    // mode the injector drives C1 and the switch block terminates it.
+    if (test) begin
+      id = kinj * itest;
+      source_conductance = 1.0 / rtest;
+    end else begin
+      id = iin * rs / (rs + ron);
+      source_conductance = 1.0 / (rs + ron);
+    end
     idac = ifs * settle(sign_of(bit_before), sign_of(bit_now), t, odac_delay, tau_odac);
     leg1 = -vleg * settle(sign_of(bit_before), sign_of(bit_now), t, t_leg1, tau_leg);
     leg2 = vleg * settle(sign_of(bit_before), sign_of(bit_now), t, t_leg2, tau_leg);

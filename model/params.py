@@ -9,10 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from run import ModelError, read_params, write_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-PARTS = ["blocks", "timing", "noise"]
+PARTS = ["switches", "blocks", "timing", "noise"]
 SOURCE_OHM = 20e3  # the mixer's Norton resistance a side, a bench value
 
-NAMES = """rs c1 r1 r2 c2 ota1_a0 ota1_p1 ota1_p2
+NAMES = """rs ron rtest kinj c1 r1 r2 c2 ota1_a0 ota1_p1 ota1_p2
 rin1 rdac1 ci1 cv1 int1_a0 int1_gbw int1_vlin
 r21 rdac2 cz int2_a0 int2_gbw int2_vlin
 kx2 kleg3 vleg ifs

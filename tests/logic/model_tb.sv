@@ -4,7 +4,7 @@
 module model_tb;
 
   localparam real PERIOD = 7.8125;
-  localparam real FULL_SCALE = 16.5e-6;   // test full scale of the model, A
+  localparam real FULL_SCALE = 19.7e-6;   // A, the normal full scale, since C1 is terminated in test mode
   localparam int  FIRST_COUNTED = 131;    // rising clk edges after pd falls
   localparam int  LAST_COUNTED = 258;
   localparam int  DONE_EDGE = 259;
