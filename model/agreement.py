@@ -39,7 +39,7 @@ def model(work):
     work.mkdir(parents=True, exist_ok=True)
     parameters, trace = work / "params.txt", work / "trace.txt"
     commands = [
-        ["model/params.py", str(parameters)],
+        ["model/params.py", str(parameters), "--quiet"],
         ["model/run.py", "agreement", "--params", str(parameters), "--idc", repr(IDC), "--t-tone", repr(T_TONE),
          "--f-tone", repr(F_TONE), "--t-end", repr(T_END), "--trace", str(trace)],
     ]

@@ -20,12 +20,19 @@ t_odac_rise t_odac_fall tau_odac t_leg1 t_leg2 t_leg3 tau_leg
 n_source n_odac n_r1 n_r2 n_ota1 n_int1 n_int2 n_legs n_bias""".split()
 
 
-def collect(workdir):
-    """Runs each part's benches and returns the parameters as a dict."""
+def collect(workdir, quiet=False):
+    """Runs each part's benches and returns the parameters as a dict.
+
+    quiet leaves out the noise bench and sets every noise density to zero.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     params = {"rs": SOURCE_OHM}
+    if quiet:
+        params.update({name: 0.0 for name in NAMES if name.startswith("n_")})
     for part in PARTS:
+        if quiet and part == "noise":
+            continue
         out = workdir / f"{part}.params"
         result = subprocess.run([sys.executable, str(ROOT / "model" / f"{part}.py"), str(out),
                                  "--work", str(workdir / part)],
@@ -43,12 +50,14 @@ def collect(workdir):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    quiet = "--quiet" in argv
+    argv = [arg for arg in argv if arg != "--quiet"]
     if len(argv) != 1:
-        print("usage: params.py OUTFILE", file=sys.stderr)
+        print("usage: params.py OUTFILE [--quiet]", file=sys.stderr)
         return 2
     out = Path(argv[0])
     try:
-        params = collect(out.resolve().parent / "params")
+        params = collect(out.resolve().parent / "params", quiet)
     except ModelError as error:
         print(f"params: {error}", file=sys.stderr)
         return 2
