@@ -1,5 +1,6 @@
 """Writes the model's noise densities, one group of devices each, at the corner in force."""
 
+import argparse
 import os
 import re
 import sys
@@ -145,9 +146,11 @@ def densities(names, values, units):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: noise.py OUTFILE")
-    workdir = Path(os.environ.get("SIGNOFF_DIR", "build/model")) / "noise"
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("outfile", help="parameter file to write, NAME VALUE a line")
+    parser.add_argument("--work", help="work folder, by default noise under SIGNOFF_DIR")
+    args = parser.parse_args()
+    workdir = Path(args.work or Path(os.environ.get("SIGNOFF_DIR", "build/model")) / "noise")
     raw = workdir / "noise_spectra.raw"
     raw.unlink(missing_ok=True)
 
@@ -171,7 +174,7 @@ def main():
     if abs(error_pct) > 100 * SUM_TOLERANCE:
         sys.exit(f"noise: the groups add up to {summed * 1e9:.4g} nA against {total * 1e9:.4g} nA")
 
-    Path(sys.argv[1]).write_text("".join(f"{group} {groups[group]:.6g}\n" for group in GROUPS))
+    Path(args.outfile).write_text("".join(f"{group} {groups[group]:.6g}\n" for group in GROUPS))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Builds the loop model in Verilator and runs it on one stimulus."""
 
 import argparse
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -65,7 +66,10 @@ def simulate(binary, params, clocks, **stimulus):
 
 def bits(binary, params, clocks, path, **stimulus):
     """Bitstream of the clocks after release, as a list of 0 and 1."""
+    Path(path).unlink(missing_ok=True)
     simulate(binary, params, clocks, bits=path, **stimulus)
+    if not Path(path).exists():
+        raise ModelError(f"the model wrote no bits to {path}")
     text = Path(path).read_text().strip()
     if len(text) != clocks or set(text) - {"0", "1"}:
         raise ModelError(f"{path}: expected {clocks} bits, read {len(text)}")
@@ -89,9 +93,14 @@ def main(argv=None):
         params = read_params(args.params)
         params.update(noise=0, seed=1)
         binary = build(args.work or Path(args.trace).resolve().parent)
-        clocks = int((args.t_end - args.trel) / 7.8125e-9)
+        clocks = math.ceil((args.t_end - args.trel) / 7.8125e-9) + 1
+        trace = Path(args.trace)
+        trace.parent.mkdir(parents=True, exist_ok=True)
+        trace.unlink(missing_ok=True)
         simulate(binary, params, clocks, stimulus="step_tone", idc=args.idc,
-                 t_tone=args.t_tone, frequency=args.f_tone, trel=args.trel, trace=args.trace)
+                 t_tone=args.t_tone, frequency=args.f_tone, trel=args.trel, trace=trace)
+        if not trace.exists() or trace.stat().st_size == 0:
+            raise ModelError(f"the model wrote no trace to {trace}")
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 2
