@@ -17,7 +17,7 @@ module fadc_model (
   real rin1, rdac1, ci1, cv1, int1_a0, int1_gbw, int1_vlin;
   real r21, rdac2, cz, int2_a0, int2_gbw, int2_vlin;
   real kx2, kleg3, vleg, ifs;
-  real t_odac_rise, t_odac_fall, tau_odac, t_leg1, t_leg2, t_leg3, tau_leg;
+  real t_odac_rise, t_odac_fall, tau_odac, q_odac_rise, q_odac_fall, t_leg1, t_leg2, t_leg3, tau_leg;
   real n_source, n_odac, n_r1, n_r2, n_ota1, n_int1, n_int2, n_legs, n_bias;
   integer noise, ideal, modulator_only, substeps, hold_clocks;
   longint unsigned rng;
@@ -39,6 +39,7 @@ module fadc_model (
     need("int2_a0", int2_a0); need("int2_gbw", int2_gbw); need("int2_vlin", int2_vlin);
     need("kx2", kx2); need("kleg3", kleg3); need("vleg", vleg); need("ifs", ifs);
     need("t_odac_rise", t_odac_rise); need("t_odac_fall", t_odac_fall); need("tau_odac", tau_odac);
+    need("q_odac_rise", q_odac_rise); need("q_odac_fall", q_odac_fall);
     need("t_leg1", t_leg1); need("t_leg2", t_leg2); need("t_leg3", t_leg3); need("tau_leg", tau_leg);
     need("n_source", n_source); need("n_odac", n_odac); need("n_r1", n_r1); need("n_r2", n_r2);
     need("n_ota1", n_ota1); need("n_int1", n_int1); need("n_int2", n_int2);
@@ -68,6 +69,7 @@ module fadc_model (
   // as a delayed exponential, 50% at the measured delay.
   real edge_time;
   real odac_delay;
+  real odac_charge;             // C, beyond the exponential step, signed as the step
 
   function automatic real settle(input real from, input real to, input real t,
                                  input real delay, input real tau);
@@ -75,6 +77,15 @@ module fadc_model (
     start = edge_time + delay - tau * $ln(2.0);
     if (t <= start) return from;
     return to + (from - to) * $exp(-(t - start) / tau);
+  endfunction
+
+  // odac's switches add a charge at each edge, which is taken as an
+  // exponential pulse from the step's 50% point.
+  function automatic real spike(input real t, input real delay, input real tau, input real charge);
+    real start;
+    start = edge_time + delay;
+    if (t <= start || charge == 0.0) return 0.0;
+    return charge / tau * $exp(-(t - start) / tau);
   endfunction
 
   function automatic real sign_of(input logic value);
@@ -94,7 +105,8 @@ module fadc_model (
       id = iin * rs / (rs + ron);
       source_conductance = 1.0 / (rs + ron);
     end
-    idac = ifs * settle(sign_of(bit_before), sign_of(bit_now), t, odac_delay, tau_odac);
+    idac = ifs * settle(sign_of(bit_before), sign_of(bit_now), t, odac_delay, tau_odac)
+           + spike(t, odac_delay, tau_odac, odac_charge);
     leg1 = -vleg * settle(sign_of(bit_before), sign_of(bit_now), t, t_leg1, tau_leg);
     leg2 = vleg * settle(sign_of(bit_before), sign_of(bit_now), t, t_leg2, tau_leg);
 
@@ -210,6 +222,7 @@ module fadc_model (
     bs = 1'b0;
     edge_time = 0.0;
     odac_delay = 0.0;
+    odac_charge = 0.0;
     noise_current = 0.0;
   end
 
@@ -233,12 +246,14 @@ module fadc_model (
     end else begin
       edge_time = t_now;
       bit_before = bit_now;
+      odac_charge = 0.0;
       if (hold > 0) begin
         hold = hold - 1;
         y[V1] = 0.0;
         y[VG1] = 0.0; y[X1] = 0.0; y[VG2] = 0.0; y[X2] = 0.0;
       end else begin
         odac_delay = (decision && !bit_now) ? t_odac_rise : t_odac_fall;
+        if (decision != bit_now && !ideal) odac_charge = decision ? q_odac_rise : -q_odac_fall;
         bit_now = decision;
       end
     end

@@ -152,6 +152,8 @@ def measure(trace):
     }
     notes = {f"odac_{part}_{direction}_fc": 1e15 * float(numpy.mean([one[index] for one in charges]))
              for direction, charges in spikes.items() for index, part in enumerate(("dip", "overshoot", "net"))}
+    for direction in ("rise", "fall"):
+        parameters[f"q_odac_{direction}"] = 1e-15 * notes[f"odac_net_{direction}_fc"]
     return parameters, notes
 
 

@@ -157,3 +157,13 @@ def test_harmonics_read_their_levels_in_either_order():
                              + noise, RATE, TONE, BAND)
     assert swapped["h2_dbc"] == pytest.approx(-80.0, abs=0.3)
     assert swapped["h3_dbc"] == pytest.approx(-60.0, abs=0.3)
+
+
+def test_second_harmonic_beside_a_low_tone_leaves_the_tone_out():
+    length = 2048
+    tone = 3 * RATE / length
+    second = sine(0.5e-3, tone=2 * tone, length=length)   # -60 dBc
+    levels = sndr.harmonics(sine(0.5, tone=tone, length=length) + second, RATE, tone, BAND)
+    assert levels["h2_dbc"] == pytest.approx(-60.0, abs=1.5)
+    clean = sndr.harmonics(sine(0.5, tone=tone, length=length), RATE, tone, BAND)
+    assert clean["h2_dbc"] < -100

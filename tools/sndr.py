@@ -75,7 +75,10 @@ def harmonics(samples, rate_hz, tone_hz, band_hz, orders=(2, 3)):
         bin_ = order * center
         if bin_ + LOBE > edge:
             continue
-        levels[f"h{order}_dbc"] = 10 * math.log10(numpy.sum(power[bin_ - LOBE:bin_ + LOBE + 1]) / signal)
+        # On a short record the harmonic's lobe reaches into the tone's, and
+        # those bins are left to the tone.
+        lobe = [index for index in range(bin_ - LOBE, bin_ + LOBE + 1) if index - center > LOBE]
+        levels[f"h{order}_dbc"] = 10 * math.log10(numpy.sum(power[lobe]) / signal)
     levels["edge_dbc"] = 10 * math.log10(numpy.mean(power[edge - 1:edge + 1]) / signal)
     return levels
 
