@@ -28,11 +28,11 @@ BAND_BINS = [32, 64, 96, 128]
 STOPBAND_BIN = 422   # 3.297 MHz
 
 # SPECTRUM
-# 195.3 kHz sits on bin 25 of 16384 clocks and bin 100 of 65536, so the
-# shorter record shows how far the figure has settled.
-SHORT_RECORD = 16384
-LONG_RECORD = 65536
-SNDR_TONE = 25 * RATE / SHORT_RECORD
+# 195.3 kHz sits on bin 100 of 65536 clocks and bin 400 of 262144, so the
+# longer record shows how far the figure has settled.
+RECORD = 65536
+CHECK_RECORD = 262144
+SNDR_TONE = 100 * RATE / RECORD
 
 # Same tone, record and settling as the transistor spectrum
 TRANSISTOR_TONE = 187.5e3
@@ -73,17 +73,17 @@ def figures(params, workdir):
                              for tone_bin in BAND_BINS)
 
     # SNDR WITH NOISE, SQNDR WITHOUT
-    result["sndr_db"] = sndr_db(binary, noisy, LONG_RECORD, workdir, "sndr")
-    result["sndr_short_db"] = sndr_db(binary, noisy, SHORT_RECORD, workdir, "sndr_short")
-    result["sndr_record_clocks"] = LONG_RECORD
-    result["sqndr_db"] = sndr_db(binary, quiet, LONG_RECORD, workdir, "sqndr")
+    result["sndr_db"] = sndr_db(binary, noisy, RECORD, workdir, "sndr")
+    result["sndr_record_clocks"] = RECORD
+    result["sndr_check_db"] = sndr_db(binary, noisy, CHECK_RECORD, workdir, "sndr_check")
+    result["sqndr_db"] = sndr_db(binary, quiet, RECORD, workdir, "sqndr")
 
     # IDEAL BLOCKS WITH THE NETLIST'S COEFFICIENTS
-    result["sqndr_ideal_db"] = sndr_db(binary, ideal, LONG_RECORD, workdir, "sqndr_ideal")
+    result["sqndr_ideal_db"] = sndr_db(binary, ideal, RECORD, workdir, "sqndr_ideal")
     # Alone, the modulator takes its input as a current into Rin1, so -6 dBFS
     # is half of vleg/Rdac1.
     result["sqndr_modulator_ideal_db"] = sndr_db(
-        binary, dict(ideal, modulator_only=1), LONG_RECORD, workdir, "sqndr_modulator_ideal",
+        binary, dict(ideal, modulator_only=1), RECORD, workdir, "sqndr_modulator_ideal",
         amplitude=0.5 * params["vleg"] / params["rdac1"])
 
     # AS THE TRANSISTOR SPECTRUM
