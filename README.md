@@ -2,7 +2,7 @@
 
 A current-mode filtering delta-sigma ADC on IHP SG13G2 for the I branch of a duty-cycled 2.4 GHz receiver. The mixer's output current is filtered and digitised in one loop: a current-driven biquad whose feedback resistor is an embedded second-order, 1-bit continuous-time modulator with a current DAC, so the loop itself rejects blockers. The output is a 128 MHz bitstream. The target is 58 dB SNDR in 1 MHz from one 1.08 to 1.32 V supply over -20 to 85 C, at 250 uA.
 
-Every analog block exists as transistors on the kit, and the whole loop converts in ngspice at the three sign-off corners and five mismatch samples. The core (ota1 with R1, C1, R2 and C2) is drawn and extracted, and every loop bench simulates its extraction with parallel fingers merged (doc/core_layout.md). The test-mode logic is written in SystemVerilog and routed with the kit's stock OpenROAD flow. The real-number model and the rows that need it are still to come, and signoff/pending lists them.
+Every analog block exists as transistors on the kit, and the whole loop converts in ngspice at the three sign-off corners and five mismatch samples. The core (ota1 with R1, C1, R2 and C2) is drawn and extracted, and every loop bench simulates its extraction with parallel fingers merged (doc/core_layout.md). The test-mode logic is written in SystemVerilog and routed with the kit's stock OpenROAD flow. A real-number model of the whole loop in SystemVerilog takes every value from block simulations of the netlist at each corner (doc/model.md). It gives the rows that the specification judges on the model, and the transistors confirm it on the attenuation at 3.3 MHz.
 
 ## Block diagram
 
@@ -120,7 +120,9 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 | `make bench BENCH=comp CORNER=ss_cold` | one bench at one corner while designing |
 | `make crossed` | block benches at six crossed corners, outside CI |
 | `make testmode-corners` | test mode at ss_cold and ff_hot, outside CI |
+| `make model CORNER=ss_cold` | measures the blocks at one corner, runs the loop model and prints its figures |
 | `make sndr-transistor CORNER=ff_hot` | the loop spectrum on transistors, three to four hours a corner, outside CI |
+| `make sndr-reltol CORNER=tt` | the same spectrum at reltol=3e-5, outside CI |
 | `bash .ci/run` | installs what CI needs and runs `make test` |
 
 The density of the bitstream is taken by tools/density.py from the retimed bit at each rising clock edge after pd falls, and tools/sndr.py takes the SNDR of the same bits in a band.
