@@ -23,7 +23,7 @@ BALANCE_PASSES = 2
 
 PARAMETERS = ["c1", "r1", "r2", "c2", "ota1_a0", "ota1_p1", "ota1_p2",
               "rin1", "rdac1", "ci1", "cv1", "int1_a0", "int1_gbw", "int1_vlin",
-              "r21", "rdac2", "cz", "int2_a0", "int2_gbw", "int2_vlin",
+              "r21", "rdac2", "cz", "cv2", "int2_a0", "int2_gbw", "int2_vlin",
               "kx2", "kleg3"]
 
 
@@ -299,7 +299,7 @@ def measure(workdir):
     _, int2_vlin, _ = input_stage(workdir / "stage2.txt", "v(vg2p)", "v(vg2n)", "i(vfd2p)", "i(vfd2n)")
     values.update({"rin1": int1["rin"], "rdac1": int1["rleg"], "ci1": int1["c"], "cv1": int1["cv"],
                    "int1_a0": int1["a0"], "int1_gbw": int1["gbw"], "int1_vlin": int1_vlin,
-                   "r21": int2["rin"], "rdac2": int2["rleg"], "cz": int2["c"],
+                   "r21": int2["rin"], "rdac2": int2["rleg"], "cz": int2["c"], "cv2": int2["cv"],
                    "int2_a0": int2["a0"], "int2_gbw": int2["gbw"], "int2_vlin": int2_vlin})
     values.update(divider(frequency, table, legs_table))
 

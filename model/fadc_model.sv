@@ -15,9 +15,9 @@ module fadc_model (
   real rs, ron, rtest, kinj, c1, r1, r2, c2;
   real ota1_a0, ota1_p1, ota1_p2;
   real rin1, rdac1, ci1, cv1, int1_a0, int1_gbw, int1_vlin;
-  real r21, rdac2, cz, int2_a0, int2_gbw, int2_vlin;
+  real r21, rdac2, cz, cv2, int2_a0, int2_gbw, int2_vlin;
   real kx2, kleg3, vleg, ifs;
-  real t_odac_rise, t_odac_fall, tau_odac, q_odac_rise, q_odac_fall, t_leg1, t_leg2, t_leg3, tau_leg;
+  real t_odac_rise, t_odac_fall, tau_odac, q_odac_rise, q_odac_fall, q_odac_rise_slope, q_odac_fall_slope, t_leg1, t_leg2, t_leg3, tau_leg;
   real n_source, n_odac, n_r1, n_r2, n_ota1, n_int1, n_int2, n_legs, n_bias;
   integer noise, ideal, modulator_only, substeps, hold_clocks;
   longint unsigned rng;
@@ -35,11 +35,12 @@ module fadc_model (
     need("ota1_a0", ota1_a0); need("ota1_p1", ota1_p1); need("ota1_p2", ota1_p2);
     need("rin1", rin1); need("rdac1", rdac1); need("ci1", ci1); need("cv1", cv1);
     need("int1_a0", int1_a0); need("int1_gbw", int1_gbw); need("int1_vlin", int1_vlin);
-    need("r21", r21); need("rdac2", rdac2); need("cz", cz);
+    need("r21", r21); need("rdac2", rdac2); need("cz", cz); need("cv2", cv2);
     need("int2_a0", int2_a0); need("int2_gbw", int2_gbw); need("int2_vlin", int2_vlin);
     need("kx2", kx2); need("kleg3", kleg3); need("vleg", vleg); need("ifs", ifs);
     need("t_odac_rise", t_odac_rise); need("t_odac_fall", t_odac_fall); need("tau_odac", tau_odac);
     need("q_odac_rise", q_odac_rise); need("q_odac_fall", q_odac_fall);
+    need("q_odac_rise_slope", q_odac_rise_slope); need("q_odac_fall_slope", q_odac_fall_slope);
     need("t_leg1", t_leg1); need("t_leg2", t_leg2); need("t_leg3", t_leg3); need("tau_leg", tau_leg);
     need("n_source", n_source); need("n_odac", n_odac); need("n_r1", n_r1); need("n_r2", n_r2);
     need("n_ota1", n_ota1); need("n_int1", n_int1); need("n_int2", n_int2);
@@ -79,8 +80,8 @@ module fadc_model (
     return to + (from - to) * $exp(-(t - start) / tau);
   endfunction
 
-  // odac's switches add a charge at each edge, which is taken as an
-  // exponential pulse from the step's 50% point.
+  // odac's switches add a charge at each edge, which moves with the C1
+  // voltage and is taken as an exponential pulse from the step's 50% point.
   function automatic real spike(input real t, input real delay, input real tau, input real charge);
     real start;
     start = edge_time + delay;
@@ -153,7 +154,7 @@ module fadc_model (
       in2 = (y[X1] - y[VG2]) / r21 + (leg2 - y[VG2]) / rdac2;
       dx = -2.0 * PI * int2_gbw * (int2_vlin * $tanh(y[VG2] / int2_vlin) + y[X2] / int2_a0);
       dy[X2] = dx;
-      dy[VG2] = in2 / cz + dx;
+      dy[VG2] = (in2 + cz * dx) / (cv2 + cz);
     end
   endtask
 
@@ -253,7 +254,9 @@ module fadc_model (
         y[VG1] = 0.0; y[X1] = 0.0; y[VG2] = 0.0; y[X2] = 0.0;
       end else begin
         odac_delay = (decision && !bit_now) ? t_odac_rise : t_odac_fall;
-        if (decision != bit_now && !ideal) odac_charge = decision ? q_odac_rise : -q_odac_fall;
+        if (decision != bit_now && !ideal)
+          odac_charge = decision ? q_odac_rise + q_odac_rise_slope * y[V1]
+                                 : -(q_odac_fall + q_odac_fall_slope * y[V1]);
         bit_now = decision;
       end
     end

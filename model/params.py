@@ -9,14 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from run import ModelError, read_params, write_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-PARTS = ["switches", "blocks", "timing", "noise"]
+PARTS = ["switches", "blocks", "timing", "charge", "noise"]
 SOURCE_OHM = 20e3  # the mixer's Norton resistance a side, a bench value
 
 NAMES = """rs ron rtest kinj c1 r1 r2 c2 ota1_a0 ota1_p1 ota1_p2
 rin1 rdac1 ci1 cv1 int1_a0 int1_gbw int1_vlin
-r21 rdac2 cz int2_a0 int2_gbw int2_vlin
+r21 rdac2 cz cv2 int2_a0 int2_gbw int2_vlin
 kx2 kleg3 vleg ifs
-t_odac_rise t_odac_fall tau_odac q_odac_rise q_odac_fall t_leg1 t_leg2 t_leg3 tau_leg
+t_odac_rise t_odac_fall tau_odac q_odac_rise q_odac_fall q_odac_rise_slope q_odac_fall_slope t_leg1 t_leg2 t_leg3 tau_leg
 n_source n_odac n_r1 n_r2 n_ota1 n_int1 n_int2 n_legs n_bias""".split()
 
 
