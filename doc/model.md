@@ -10,11 +10,11 @@ With v1 across C1, vg and v2 at ota1's input and output, x1, x2 at the integrato
 - ota1's network: C2 d(v2 - vg)/dt = -(v1 - vg)/R1 - (v2 - vg)/R2
 - ota1: v2 = -A1(s) vg with A1(s) = a0/((1 + s/p1)(1 + s/p2))
 - int1: Ci1 d(vg1 - x1)/dt + Cv1 dvg1/dt = (-v2 - vg1)/Rin1 + (-vleg b(t - t_leg1) - vg1)/Rdac1
-- int2: Cz d(vg2 - x2)/dt = (x1 - vg2)/R21 + (vleg b(t - t_leg2) - vg2)/Rdac2
+- int2: Cz d(vg2 - x2)/dt + Cv2 dvg2/dt = (x1 - vg2)/R21 + (vleg b(t - t_leg2) - vg2)/Rdac2
 - each integrator's OTA: dx/dt = -2 pi GBW (vlin tanh(vg/vlin) + x/a0)
 - comparator, on the rising edge: b = sign(kx2 x2 - kleg3 vleg b(t - t_leg3))
 
-The bit moves on the falling edge. Each DAC level moves from the old bit to the new one as an exponential that passes 50% at its measured delay, and odac's delay may differ between the rising and the falling bit. In power-down every state is zero. For 32 falling edges after pd falls, C1 and the integrators are held at zero, odac is away and ota1 settles, as in the circuit.
+The bit moves on the falling edge. Each DAC level moves from the old bit to the new one as an exponential that passes 50% at its measured delay, and odac's delay may differ between the rising and the falling bit. Each odac edge also carries the charge that its switches add, q = q0 + k v1 for that direction, as a short exponential pulse. In power-down every state is zero. For 32 falling edges after pd falls, C1 and the integrators are held at zero, odac is away and ota1 settles, as in the circuit.
 
 In test mode the input switch block terminates C1 (rtest a side) and the injector drives kinj times the tester current into it.
 
@@ -28,7 +28,7 @@ With `ideal`, the OTAs are ideal (virtual grounds at zero, no poles, no limits),
 
 ## Parameters
 
-The bench `model` (model/bench.py, `make model CORNER=...`) measures every parameter, writes them to model.params in its run folder and runs the model. Each row below is from `signoff sim signoff/adc.toml model` on commit 56972ae.
+The bench `model` (model/bench.py, `make model CORNER=...`) measures every parameter, writes them to model.params in its run folder and runs the model. Each row below is from `signoff sim signoff/adc.toml model` at each corner, on the circuit of commit 56972ae.
 
 | Parameter | How it is measured | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -42,13 +42,15 @@ The bench `model` (model/bench.py, `make model CORNER=...`) measures every param
 | rin1, rdac1, kOhm | AC of int1 from ota1 and from its legs | 100.0, 99.7 | 109.2, 108.8 | 91.0, 90.7 |
 | ci1, cv1, pF | the same runs | 0.401, 1.070 | 0.441, 1.235 | 0.361, 0.925 |
 | int1 a0, gbw, vlin | one-pole fit; tanh fit of the pair current with the first stage held | 2485, 182 MHz, 100 mV | 3258, 195 MHz, 84 mV | 1733, 167 MHz, 123 mV |
-| r21, rdac2, kOhm; cz, pF | AC of int2 | 150.0, 199.5; 0.600 | 163.8, 217.9; 0.659 | 136.5, 181.6; 0.540 |
+| r21, rdac2, kOhm; cz, cv2, pF | AC of int2 | 150.0, 199.5; 0.600, 0.339 | 163.8, 217.9; 0.659, 0.412 | 136.5, 181.6; 0.540, 0.313 |
 | int2 a0, gbw, vlin | as int1 | 365, 27.7 MHz, 156 mV | 438, 30.6 MHz, 126 mV | 414, 30.4 MHz, 165 mV |
 | kx2, kleg3 | divider at the comparator input | 0.9568, 0.0432 | 0.9568, 0.0432 | 0.9567, 0.0433 |
 | ifs, uA; vleg, V | clock-to-DAC transient, loop opened at the comparator | 10.01; 0.995 | 9.88; 0.995 | 10.35; 0.994 |
 | t_odac rise, fall, ps | falling clk to 50% of odac's step | 576, 536 | 922, 863 | 406, 383 |
 | t_leg1, t_leg2, t_leg3, ps | falling clk to 50% of each leg's step | 756, 1563, 1667 | 1098, 1994, 2078 | 576, 1299, 1381 |
 | tau_odac, tau_leg, ps | 20% to 80% time over ln 4 | 24, 668 | 71, 710 | 19, 589 |
+| q_odac rise, fall, fC | odac's charge beyond the exponential step, in the step's direction | -0.53, -0.99 | 1.69, 0.32 | -2.03, -1.53 |
+| q_odac slopes, fC/V | the same charge with the C1 nodes held 40 mV apart either way (model/charge.py) | 8.4, -8.0 | 4.3, -7.0 | 8.1, -7.5 |
 | noise, pA/rtHz | .noise by device group, referred to the input | total 3.63 nA in band | 3.46 nA | 3.91 nA |
 
-cv1 is larger than the 0.4 pF of the cross capacitors, most likely from the gate capacitance of int1's input pair. The integrators' gbw is a one-pole fit over 10 kHz to 10 MHz. The measured gains cross unity near 290 MHz (int1) and 42 MHz (int2), with a second pole near 100 MHz that the model does not have. ota1's gain levels off near 0.56 above 30 MHz through its feedback network, which no two-pole fit follows. odac's edges also carry a charge spike of 0.3 to 2.7 fC from its switches' gates, which timing.py prints but the model leaves out.
+cv1 is larger than the 0.4 pF of the cross capacitors, most likely from the gate capacitance of int1's input pair. The integrators' gbw is a one-pole fit over 10 kHz to 10 MHz. The measured gains cross unity near 290 MHz (int1) and 42 MHz (int2), with a second pole near 100 MHz that the model does not have. ota1's gain levels off near 0.56 above 30 MHz through its feedback network, which no two-pole fit follows. The integrators' measured gains also show a second pole (about 85 MHz for int1 and 23 to 30 MHz for int2, from a two-pole fit over 10 kHz to 10 MHz). With those poles the model's int2 loop rings more than the circuit's and its spectrum falls 7 to 9 dB below the transistors' at ff_hot, because above 30 MHz the measured gain levels off through the feedback capacitor, which the fit cannot follow. The model keeps one pole.
