@@ -53,4 +53,4 @@ The bench `model` (model/bench.py, `make model CORNER=...`) measures every param
 | q_odac slopes, fC/V | the same charge with the C1 nodes held 40 mV apart either way (model/charge.py) | 8.4, -8.0 | 4.3, -7.0 | 8.1, -7.5 |
 | noise, pA/rtHz | .noise by device group, referred to the input | total 3.63 nA in band | 3.46 nA | 3.91 nA |
 
-cv1 is larger than the 0.4 pF of the cross capacitors, most likely from the gate capacitance of int1's input pair. The integrators' gbw is a one-pole fit over 10 kHz to 10 MHz. The measured gains cross unity near 290 MHz (int1) and 42 MHz (int2), with a second pole near 100 MHz that the model does not have. ota1's gain levels off near 0.56 above 30 MHz through its feedback network, which no two-pole fit follows. The integrators' measured gains also show a second pole (about 85 MHz for int1 and 23 to 30 MHz for int2, from a two-pole fit over 10 kHz to 10 MHz). With those poles the model's int2 loop rings more than the circuit's and its spectrum falls 7 to 9 dB below the transistors' at ff_hot, because above 30 MHz the measured gain levels off through the feedback capacitor, which the fit cannot follow. The model keeps one pole.
+cv1 is larger than the 0.4 pF of the cross capacitors, most likely from the gate capacitance of int1's input pair. The integrators' gbw is a one-pole fit over 10 kHz to 10 MHz. The measured gains cross unity near 290 MHz (int1) and 42 MHz (int2), with a second pole near 100 MHz that the model does not have. ota1's gain levels off near 0.56 above 30 MHz through its feedback network, which no two-pole fit follows. The integrators' measured gains also show a second pole (about 85 MHz for int1 and 23 to 30 MHz for int2, from a two-pole fit over 10 kHz to 10 MHz). With those poles the model's spectrum at ff_hot read 7 to 9 dB below the transistors' (a run of the model with the poles added by hand, 2048 clocks). We think the fit overstates them, because above 30 MHz the measured gain levels off near 0.75 through the feedback capacitor, which a two-pole fit cannot follow. The model keeps one pole.
