@@ -88,7 +88,7 @@ Findings of the first review
        synchronised by two flops.
      - row ``pd_current`` with the bench clock running, and the test logic's
        bench ``logic`` (reset test) and bench ``cosim``
-     - Row ``pd_current`` is met with the bench clock running (0.74 uA at ff_hot). The hold counter and the gated comparator clock are in clkgen. The test synchroniser is built (rtl/fadc_test.sv, two flops behind the kit's clock gate, reset by pd). Its bench around the model waits for the model.
+     - Row ``pd_current`` is met with the bench clock running (0.74 uA at ff_hot). The hold counter and the gated comparator clock are in clkgen. The test synchroniser is built (rtl/fadc_test.sv, two flops behind the kit's clock gate, reset by pd). Its bench around the model (tests/logic/model_tb.sv, bench ``logic``) drives 25% and 75% of full scale, one case outside the window and the window's bounds, each after a pd pulse with ``test`` held high: 0 failures in 8 cases.
    * - 9
      - Budget lines for the clock, drivers, odac and the test logic were too
        low.
@@ -127,8 +127,9 @@ Cases of the second reading
        power-down clears the logic. The logic bench gets a pd pulse with
        ``test`` held high.
      - bench ``logic`` (reset test in Icarus with ``test`` held high through
-       pd, row ``logic_reset``); the logic's bench around the model waits for
-       the model
+       pd, row ``logic_reset``); the logic's bench around the model, where
+       every case starts with a pd pulse with ``test`` held high (rows
+       ``logic_failures`` and ``logic_cases``)
      - Built in rtl/fadc_test.sv: both synchroniser flops are reset by pd, and no output is unknown after reset (0 in ``logic_reset``). A check outside the project's benches, with ideal stimuli, saw a pd pulse with ``test`` held high clear done and pass.
    * - 12
      - If vref and iref return together with pd, parked C1 starts at 0 V and

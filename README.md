@@ -27,7 +27,7 @@ The cells are in cells/ (one block a file), the modulator and the top level `fad
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 3b2e019 on this machine, with an empty HOME, which ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the converter (25 min 54 s on 8 cores with nothing beside it, 160 CPU-minutes). An earlier run on commit 1c9971e, whose circuits and benches are the same, printed the same figures. The core is extracted and every other block is on the schematic. Every loop run finished at the charge tolerance of 1 fC that all loop configurations use (doc/notes on the bench clock). Rows marked open stand in signoff/pending.
+The figures below come from `.ci/run` in a clean clone of commit e8d52e2 on this machine, with an empty HOME and a read-only copy of the shared documents beside it. It ended SIGNOFF PASS for the drawn core and SIGNOFF PASS for the converter, in 32 min 10 s on 8 cores and 153 CPU-minutes, while one transistor spectrum ran beside it. The core is extracted and every other block is on the schematic. Every loop run finished at the charge tolerance of 1 fC that all loop configurations use (doc/notes on the bench clock).
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -45,10 +45,14 @@ The figures below come from `.ci/run` in a clean clone of commit 3b2e019 on this
 | logic setup and hold slack, slow and fast, 5% derate, ns | at least 0 | 2.17, 0.274 (slow); 2.61, 0.116 (fast) | | | met |
 | logic_route, routing violations | 0 | 0 | | | met |
 | cosim, test logic beside the loop at 75% | pass | pass | | | met |
-| stf_3m3, sndr, model_agreement, droop, sndr_64 | | | | | open, the model is not built |
-| logic_failures, logic_cases | | | | | open, their bench needs the model |
+| stf_3m3, model, transfer at 3.3 MHz below 100 kHz, dB | at least 9 | 15.84 | 17.83 | 12.75 | met |
+| sndr, model with noise (an estimate), 65536 clocks, dB | at least 58 | 58.12 | 59.33 | 59.71 | met |
+| model_agreement, ota1 output at 3.3 MHz against its DC step, dB | at most 1.5 | 0.19 | 0.10 | 0.16 | met |
+| droop to 1 MHz, model, dB (stretch) | at most 0.8 | 0.50 | 0.45 | 0.55 | met |
+| sndr_64, model, dB (stretch) | at least 64 | 58.12 | 59.33 | 59.71 | missed, printed only |
+| logic_failures, logic_cases, logic bench around the model | 0, at least 3 | 0, 8 | | | met |
 
-The supply current is over the 250 uA of the plan but well under the limit. int1 alone draws about 130 uA since it was resized against slewing.
+The SNDR row is met with 0.1 dB to spare at tt, so it has no margin yet. The supply current is over the 250 uA of the plan but well under the limit. int1 alone draws about 130 uA since it was resized against slewing.
 
 Rows of the project's own configuration, from the same run:
 
@@ -79,7 +83,15 @@ The noise row now counts int1, int2 and the moddac legs. It is met at the sign-o
 Runs outside CI:
 - Crossed corners (`make crossed`, commit 1c9971e): every row of the block benches is met at the six crossings of process, supply, temperature and passives except the noise at fast MOS with slow passives (4.15 nA against 4 nA), and the run ended SIGNOFF OPEN. doc/crossed_corners.md has the table.
 - Test mode at ss_cold and ff_hot (`make testmode-corners`, commit f8a80ae, reltol=1e-4, before the merged core, the new counter and ota1's CMFB change): density error 0.031 at both (0.641 and 0.906 at ss_cold, 0.625 and 0.844 at ff_hot, against 0.625 and 0.875). Not rerun since.
-- Loop spectrum (`make sndr-transistor`, -6 dBFS 187.5 kHz, 2048 clocks after 256, Hann window, devices silent): on commit f8a80ae at reltol=1e-4, 59.3 dB at tt (tone at -6.0 dBFS) and 63.2 dB at ff_hot (tone at -6.4 dBFS), about 3.5 to 4 hours a run. The same deck at the default reltol read 57.2 and 59.8 dB on commit c960695, so the simulator's tolerance moves the figure. Not rerun on the present circuit, which changed ota1's CMFB and the hold counter since.
+- Loop spectrum on transistors (`make sndr-transistor`, commit 82e7747, whose circuit is that of this tree, reltol=1e-4, -6 dBFS 187.5 kHz tone, 2048 clocks after 256, Hann window, devices silent), beside the model on the same tone and record without noise (bench `model`, figure sqndr_2048_db, commit 1064af3). Levels are relative to the tone, and the band edge is the mean of the two bins at 1 MHz.
+
+| Corner | Transistors, dB | Model, dB | Tone, dBFS | Second harmonic, dBc (transistors, model) | Third harmonic, dBc | Band edge, dBc |
+|---|---|---|---|---|---|---|
+| tt | 57.98 | 57.52 | -6.04 | -62.7, -62.5 | -63.2, -60.7 | -66.4, -66.9 |
+| ss_cold | 58.61 | 60.60 | -5.67 | -60.1, -70.8 | -65.3, -64.6 | -70.1, -73.2 |
+| ff_hot | 59.84 | 62.81 | -6.42 | -67.6, -73.8 | -64.3, -71.2 | -67.8, -70.2 |
+
+  Each spectrum run took 2.3 to 2.7 hours on one thread, four runs sharing the machine. The model agrees within 3 dB at each corner, and closest at tt. To get there the model had to learn odac's edge charge and its dependence on the C1 voltage (model/timing.py and model/charge.py) and int2's virtual-ground capacitance (model/blocks.py). Without them it read 58.9 at tt, 55.5 at ss_cold and 65.2 dB at ff_hot. At ff_hot the model still has 6 to 7 dB less distortion than the transistors, and doc/model.md says what was tried. The record of 2048 clocks alone moves the figure by a dB or two, so the model's SNDR row uses 65536 clocks, which a record of 262144 confirms within 0.5 dB.
 
 ## Ports
 

@@ -54,3 +54,22 @@ The bench `model` (model/bench.py, `make model CORNER=...`) measures every param
 | noise, pA/rtHz | .noise by device group, referred to the input | total 3.63 nA in band | 3.46 nA | 3.91 nA |
 
 cv1 is larger than the 0.4 pF of the cross capacitors, most likely from the gate capacitance of int1's input pair. The integrators' gbw is a one-pole fit over 10 kHz to 10 MHz. The measured gains cross unity near 290 MHz (int1) and 42 MHz (int2), with a second pole near 100 MHz that the model does not have. ota1's gain levels off near 0.56 above 30 MHz through its feedback network, which no two-pole fit follows. The integrators' measured gains also show a second pole (about 85 MHz for int1 and 23 to 30 MHz for int2, from a two-pole fit over 10 kHz to 10 MHz). With those poles the model's spectrum at ff_hot read 7 to 9 dB below the transistors' (a run of the model with the poles added by hand, 2048 clocks). We think the fit overstates them, because above 30 MHz the measured gain levels off near 0.75 through the feedback capacitor, which a two-pole fit cannot follow. The model keeps one pole.
+
+## Results
+
+From bench `model` in `.ci/run` on commit e8d52e2. SNDR uses a -6 dBFS tone at 195.3 kHz (bin 100 of 65536 clocks after 256 of settling, Hann window, band to 1 MHz), and the check record is 262144 clocks long. The ideal figures keep the measured coefficients and delays.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| stf_3m3, dB | 15.84 | 17.83 | 12.75 |
+| droop to 1 MHz, dB | 0.50 | 0.45 | 0.55 |
+| SNDR with noise, 65536 clocks, dB | 58.12 | 59.33 | 59.71 |
+| the same, 262144 clocks, dB | 58.03 | 59.31 | 60.18 |
+| SQNDR, no noise, dB | 58.94 | 59.64 | 62.26 |
+| SQNDR, ideal OTAs, dB | 61.23 | 55.69 | 65.31 |
+| SQNDR, ideal modulator alone, dB | 64.64 | 63.84 | 68.35 |
+| SQNDR as the transistor spectrum (187.5 kHz, 2048 clocks), dB | 57.52 | 60.60 | 62.81 |
+
+The ideal modulator alone with the netlist's coefficients and measured delays reads 64 to 68 dB. The ideal whole loop loses 3 dB at tt and 8 dB at ss_cold against it, and most of that is timing: at tt, with odac's delay set to zero the ideal loop reads 67.2 dB, and with odac and every leg at 0.4 ns it reads 65.3 dB (runs of the model by hand on the parameters of that bench). So the coefficients and delays take the larger share of the gap, and the blocks' own gain, poles and limits take less than 1 dB at tt. At ss_cold the real blocks read above the ideal ones, because odac's edge charge there acts as an earlier rising edge.
+
+The transistor spectra beside these are in the README.
