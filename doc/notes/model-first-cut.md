@@ -19,3 +19,13 @@ In the DAC timing deck the comparator's kickback at the falling edge pushes the 
 ## Trimming the integrators in one run
 
 model/blocks.py cancels the static leg currents at each virtual ground so that the integrators rest balanced. Repeating `op` inside one ngspice run did not converge at ff_hot, and each attempt started from scratch. The balance deck now runs twice from Python, and each run's currents set the next run's cancelling sources.
+
+## Spectra that the transistors did not confirm
+
+The first cut with every block measured read 58.9, 55.5 and 65.2 dB on the transistor spectrum's tone and record at tt, ss_cold and ff_hot, against 58.0, 58.6 and 59.8 dB from `make sndr-transistor` at reltol=1e-4. At ff_hot the transistors showed a third harmonic of -64 dBc where the model showed -72 dBc. Three things were missing.
+
+- odac's edge charge. The timing deck showed a charge of -2 to +1.7 fC beyond the exponential step on each edge, unequal between rising and falling edges, so it acts like an unequal delay. It is now a parameter of each direction.
+- The charge's dependence on the C1 voltage, about 8 fC/V (model/charge.py, odac with its C1 nodes held 40 mV apart either way). It multiplies the signal by the bitstream's edge density and gives odd harmonics.
+- int2's virtual-ground capacitance, 0.31 to 0.41 pF, which the block deck measured but the model had left out.
+
+With them the model reads 57.5, 60.6 and 62.8 dB, within 3 dB of the transistors at every corner. A second pole in each integrator, from a two-pole fit of the measured gain, was tried as well. It moved the model to 51 to 52 dB at ff_hot, far below the transistors, so it was left out (doc on the loop model).
