@@ -72,4 +72,4 @@ From bench `model` in `.ci/run` on commit e8d52e2. SNDR uses a -6 dBFS tone at 1
 
 The ideal modulator alone with the netlist's coefficients and measured delays reads 64 to 68 dB. The ideal whole loop loses 3 dB at tt and 8 dB at ss_cold against it, and most of that is timing: at tt, with odac's delay set to zero the ideal loop reads 67.2 dB, and with odac and every leg at 0.4 ns it reads 65.3 dB (runs of the model by hand on the parameters of that bench). So the coefficients and delays take the larger share of the gap. The circuit takes 2.3 dB more at tt (58.94 against 61.23 dB), most of it odac's edge charge: the first cut of the model, without that charge and without int2's capacitance, read 60.81 dB. At ss_cold the real blocks read above the ideal ones. There odac's charge adds to the rising step as an earlier edge would, and the first cut read 54.53 dB.
 
-The transistor spectra beside these are in the README.
+The transistor spectra beside these are in the README. At reltol=3e-5 the transistor spectrum at tt read 2.3 dB above the run at 1e-4, so on transistors the simulator's tolerance still moves the figure, and the model stays within 3 dB of both.
