@@ -91,8 +91,9 @@ Runs outside CI:
 | ss_cold | 58.61 | 60.60 | -5.67 | -60.1, -70.8 | -65.3, -64.6 | -70.1, -73.2 |
 | ff_hot | 59.84 | 62.81 | -6.42 | -67.6, -73.8 | -64.3, -71.2 | -67.8, -70.2 |
 
-  At reltol=3e-5 (`make sndr-reltol`, commit 82e7747, 3.2 hours) the spectrum at tt reads 60.24 dB (tone -6.04 dBFS, second harmonic -62.9 dBc, third -66.8 dBc, band edge -73.0 dBc), 2.3 dB above the same deck at reltol=1e-4. So the figure at 1e-4 is not yet the circuit's alone: the simulator's error still adds third harmonic and noise at the band edge, and the transistor figures above are lower bounds. The model's 57.5 dB lies 2.7 dB under the tighter run, and the other corners were not rerun at 3e-5.
-  Each spectrum run took 2.3 to 2.7 hours on one thread, four runs sharing the machine. The row sndr_transistor of sweeps/long.toml (at least 58 dB) is missed at tt by 0.02 dB and met at ss_cold and ff_hot, on a record whose own spread is a dB or two. The model agrees within 3 dB at each corner, and closest at tt. To get there the model had to learn odac's edge charge and its dependence on the C1 voltage (model/timing.py and model/charge.py) and int2's virtual-ground capacitance (model/blocks.py). Without them it read 58.9 at tt, 55.5 at ss_cold and 65.2 dB at ff_hot. At ff_hot the model still has 6 to 7 dB less distortion than the transistors, and doc/model.md says what was tried. The record of 2048 clocks alone moves the figure by a dB or two, so the model's SNDR row uses 65536 clocks, which a record of 262144 confirms within 0.5 dB.
+  Each spectrum run took 2.3 to 2.7 hours on one thread, four runs sharing the machine. The model agrees within 3 dB at each corner, and closest at tt. To get there the model had to learn odac's edge charge and its dependence on the C1 voltage (model/timing.py and model/charge.py) and int2's virtual-ground capacitance (model/blocks.py). Without them it read 58.9 at tt, 55.5 at ss_cold and 65.2 dB at ff_hot. At ff_hot the model still has 6 to 7 dB less distortion than the transistors, and doc/model.md says what was tried. The record of 2048 clocks alone moves the figure by a dB or two, so the model's SNDR row uses 65536 clocks, which a record of 262144 confirms within 0.5 dB.
+
+  At reltol=3e-5 (`make sndr-reltol`, commit 82e7747, 3.2 hours) the spectrum at tt reads 60.24 dB (tone -6.04 dBFS, second harmonic -62.9 dBc, third -66.8 dBc, band edge -73.0 dBc), 2.3 dB above the same deck at reltol=1e-4. So at 1e-4 the simulator's own error still adds third harmonic and noise at the band edge, and the transistor figures in the table may read low. The model's 57.5 dB lies 2.7 dB under the tighter run. The other corners were not rerun at 3e-5. The row sndr_transistor of sweeps/long.toml (at least 58 dB) is missed at tt by 0.02 dB at reltol=1e-4 and met at 3e-5, and met at ss_cold and ff_hot.
 
 ## Ports
 
