@@ -417,3 +417,10 @@ extraction of the core and every other block on the schematic.
        history is in doc/notes, and test mode has a document of its own in doc/.
      - reading
      - Done.
+   * - 33
+     - The README gave 250 uA as the converter's current, 20 uA for vref,
+       and no rule that pd stays high through the supply ramp.
+     - low
+     - The README gives ``supply_current``, no vref load, and that rule.
+     - reading
+     - Done.

@@ -1,6 +1,6 @@
 # kaufilteradc
 
-A current-mode filtering delta-sigma ADC on IHP SG13G2 for the I branch of a duty-cycled 2.4 GHz receiver. The mixer's output current is filtered and digitised in one loop: a current-driven biquad whose feedback resistor is an embedded second-order, 1-bit continuous-time modulator with a current DAC, so the loop itself rejects blockers. The output is a 128 MHz bitstream. The target is 58 dB SNDR in 1 MHz from one 1.08 to 1.32 V supply over -20 to 85 C, at 250 uA.
+A current-mode filtering delta-sigma ADC on IHP SG13G2 for the I branch of a duty-cycled 2.4 GHz receiver. The mixer's output current is filtered and digitised in one loop: a current-driven biquad whose feedback resistor is an embedded second-order, 1-bit continuous-time modulator with a current DAC, so the loop itself rejects blockers. The output is a 128 MHz bitstream. The target is 58 dB SNDR in 1 MHz from one 1.08 to 1.32 V supply over -20 to 85 C. The converter draws about 364 uA from vdd alone at typical with no input (row supply_current), and the reference pins take their own current beside it.
 
 Every analog block exists as transistors on the kit, and the whole loop converts in ngspice at the three sign-off corners and five mismatch samples. The core (ota1 with R1, C1, R2 and C2) is drawn and extracted, and every loop bench simulates its extraction with parallel fingers merged (doc/core_layout.md). The test-mode logic is written in SystemVerilog and routed with the kit's stock OpenROAD flow. A real-number model of the whole loop in SystemVerilog takes every value from block simulations of the netlist at each corner (doc/model.md). It gives the rows that the specification judges on the model, and the transistors confirm it on the attenuation at 3.3 MHz.
 
@@ -103,7 +103,7 @@ Runs outside CI:
 | iinp, iinn | in | current, CM 0.5 V | mixer output |
 | itest | in | 0 to 14.8 uA into the pin | test current, injected as +itest/2 and -itest/2 |
 | iref | in | 10 uA into the pin | reference current |
-| vref | in | 1.0 V, about 20 uA | reference voltage |
+| vref | in | 1.0 V (its load current is not measured) | reference voltage |
 | clk | in | 128 MHz CMOS, 50% duty | clock |
 | pd | in | CMOS, high = off | power-down |
 | test | in | CMOS | production test: input switches open, itest connected |
@@ -112,7 +112,7 @@ Runs outside CI:
 | done | out | CMOS | test logic: rises at the 259th rising clk edge after test rises, once the count is complete, and clears with pd or test low |
 | pass | out | CMOS | test logic: count within the window, valid while done is high |
 
-vref and iref must be valid for at least 5 us before pd falls. The vcm divider is never switched off, so parked C1 charges to vcm while pd is still high (about 0.9 us time constant at the slow corner).
+pd must be held high while vdd ramps up and until vref and iref have been valid for at least 5 us. A start with pd low through the supply ramp, the references ramping with vdd, failed at typical and at ss_cold in a run outside the project's benches. The start-up hold ran out before vdd was up, and the loop was left overloaded after the ramp with ota1's output railed. The vcm divider is never switched off, so parked C1 charges to vcm while pd is still high (about 0.9 us time constant at the slow corner).
 
 A positive differential input current (iinp above iinn) raises the density of bs above one half. Full scale is 19.7 uA differential in both modes.
 
